@@ -1,0 +1,58 @@
+# ==============================================================================
+# Makefile   netlists, layout and sign-off of askdemod
+# ==============================================================================
+
+export PDK      := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+export PATH     := $(CURDIR)/.venv/bin:$(PATH)
+
+KIT      := $(PDK_ROOT)/$(PDK)
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+MAGICRC  := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+DESIGN   := designs/askdemod
+CELLS    := askdemod_driver askdemod_shaper askdemod_rectifier askdemod
+
+.PHONY: all netlists layout signoff test lvs-klayout clean
+
+all: signoff
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+
+netlists:
+	python3 -m tams.sizes $(DESIGN)/sizes.toml --xschem $(DESIGN)/xschem
+	mkdir -p build/spice $(HOME)/.xschem
+	for cell in $(CELLS); do \
+	  xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/$(DESIGN)/xschem' \
+	    -o $(CURDIR)/build/spice -N $$cell.spice $(DESIGN)/xschem/$$cell.sch \
+	    || { echo "xschem failed on $$cell (missing symbol?)"; exit 1; }; \
+	  test -s build/spice/$$cell.spice || { echo "no netlist for $$cell"; exit 1; }; \
+	done
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+layout:
+	python3 -m tams.sizes $(DESIGN)/sizes.toml --tcl build/layout/sizes.tcl
+	mkdir -p build/gds build/mag
+	for cell in $(CELLS); do \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(DESIGN)/layout/$$cell.tcl < /dev/null || exit 1; \
+	  test -s build/gds/$$cell.gds || { echo "no GDS for $$cell"; exit 1; }; \
+	done
+
+# ------------------------------------------------------------------------------
+# Sign-off and tests
+# ------------------------------------------------------------------------------
+
+signoff: netlists layout
+	signoff run signoff/askdemod.toml
+
+test: netlists layout
+	python3 -m pytest -q tests
+	signoff run signoff/askdemod.toml
+
+clean:
+	rm -rf build

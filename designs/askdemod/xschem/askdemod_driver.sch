@@ -1,0 +1,75 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {askdemod_driver   two-inverter load driver} -320 -260 0 0 0.5 0.5 {}
+N -50 -100 -20 -100 {lab=shaper}
+N 20 -160 20 -130 {lab=vdd}
+N 20 -70 20 -40 {lab=drv}
+N 20 -100 50 -100 {lab=vdd}
+N 170 -100 200 -100 {lab=shaper}
+N 240 -160 240 -130 {lab=drv}
+N 240 -70 240 -40 {lab=vss}
+N 240 -100 270 -100 {lab=vss}
+N 390 -100 420 -100 {lab=drv}
+N 460 -160 460 -130 {lab=vdd}
+N 460 -70 460 -40 {lab=out}
+N 460 -100 490 -100 {lab=vdd}
+N 610 -100 640 -100 {lab=drv}
+N 680 -160 680 -130 {lab=out}
+N 680 -70 680 -40 {lab=vss}
+N 680 -100 710 -100 {lab=vss}
+C {devices/ipin.sym} -300 -140 0 0 {name=p1 lab=shaper}
+C {devices/opin.sym} -260 -100 0 0 {name=p2 lab=out}
+C {devices/iopin.sym} -260 -60 0 0 {name=p3 lab=vdd}
+C {devices/iopin.sym} -260 -20 0 0 {name=p4 lab=vss}
+C {devices/lab_pin.sym} -50 -100 0 0 {name=l1 sig_type=std_logic lab=shaper}
+C {devices/lab_pin.sym} 20 -160 3 0 {name=l2 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 -40 1 0 {name=l3 sig_type=std_logic lab=drv}
+C {devices/lab_pin.sym} 50 -100 0 1 {name=l4 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=MP1
+l=5u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 170 -100 0 0 {name=l5 sig_type=std_logic lab=shaper}
+C {devices/lab_pin.sym} 240 -160 3 0 {name=l6 sig_type=std_logic lab=drv}
+C {devices/lab_pin.sym} 240 -40 1 0 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 270 -100 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 -100 0 0 {name=MN1
+l=0.6u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 390 -100 0 0 {name=l9 sig_type=std_logic lab=drv}
+C {devices/lab_pin.sym} 460 -160 3 0 {name=l10 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 460 -40 1 0 {name=l11 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 490 -100 0 1 {name=l12 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 -100 0 0 {name=MP2
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 610 -100 0 0 {name=l13 sig_type=std_logic lab=drv}
+C {devices/lab_pin.sym} 680 -160 3 0 {name=l14 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 680 -40 1 0 {name=l15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 710 -100 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 -100 0 0 {name=MN2
+l=0.6u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}

@@ -1,0 +1,109 @@
+# ==============================================================================
+# bench.py   link testbench decks from locked patterns
+# ==============================================================================
+
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+
+from tams.prbs import PatternError, read_pattern
+
+ROOT      = Path(__file__).resolve().parents[2]
+BENCHES   = ROOT / "designs" / "askdemod" / "benches"
+STEP_TIME = 100e-9
+
+
+@dataclass(frozen=True)
+class Link:
+    pattern: str
+    rate:    float
+    carrier: float = 13.56e6
+    mark:    float = 2.8
+    space:   float = 2.5
+    step:    float = 5e-9
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+LINKS = {
+    "prbs240k": Link("tests/fixtures/prbs64.txt", 240e3),
+}
+
+
+def amplitude(bits, period, mark, space):
+    """(time, peak) corners of the carrier's envelope, a ramp of STEP_TIME at each changed bit."""
+    level = [mark if bit else space for bit in bits]
+    points = [(0.0, level[0])]
+    for index in range(1, len(bits)):
+        if level[index] != level[index - 1]:
+            points += [(index * period, level[index - 1]), (index * period + STEP_TIME, level[index])]
+    return points
+
+
+def width_edge(bits):
+    """Rise count of the second mark run that starts after bit 1; OUT's first rise comes with the supply."""
+    starts = [index for index in range(1, len(bits)) if bits[index] and not bits[index - 1]]
+    if len(starts) < 2:
+        raise PatternError("pattern has fewer than two mark runs after bit 1")
+    return 2 + bool(bits[0])
+
+
+def render(name):
+    link = LINKS[name]
+    bits = read_pattern(ROOT / link.pattern)
+    period = 1 / link.rate
+    template = jinja2.Environment(loader=jinja2.PackageLoader("tams"), keep_trailing_newline=True,
+                                  undefined=jinja2.StrictUndefined).get_template("link_bench.sp.j2")
+    return template.render(
+        name=name,
+        pattern_name=Path(link.pattern).stem,
+        pattern_path=link.pattern,
+        rate_text=f"{link.rate / 1e3:g} kb/s",
+        carrier_text=f"{link.carrier / 1e6:g} MHz",
+        carrier=f"{link.carrier:g}",
+        period=f"{period:.10g}",
+        mark=f"{link.mark:g}",
+        space=f"{link.space:g}",
+        step_ns=f"{STEP_TIME * 1e9:g}",
+        amplitude=[(f"{time:.10g}", f"{value:g}") for time, value in amplitude(bits, period, link.mark, link.space)],
+        step=f"{link.step:g}",
+        stop=f"{(len(bits) + 0.5) * period:.10g}",
+        judged_from=f"{3 * period:.10g}",
+        judged_to=f"{len(bits) * period:.10g}",
+        width_edge=width_edge(bits),
+    )
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tams.bench", description="Write link testbench decks.")
+    parser.add_argument("names", nargs="*", help=f"benches (default all: {', '.join(LINKS)})")
+    parser.add_argument("--check", action="store_true", help="only compare with the committed decks")
+    args = parser.parse_args(argv)
+    stale = []
+    try:
+        for name in args.names or LINKS:
+            if name not in LINKS:
+                raise PatternError(f"no bench {name!r}; known: {', '.join(LINKS)}")
+            path = BENCHES / f"{name}.sp"
+            text = render(name)
+            if args.check:
+                if not path.exists() or path.read_text() != text:
+                    stale.append(str(path))
+            else:
+                path.write_text(text)
+    except PatternError as error:
+        print(f"tams.bench: {error}", file=sys.stderr)
+        return 1
+    if stale:
+        print(f"tams.bench: out of date: {', '.join(stale)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
