@@ -36,12 +36,14 @@ netlists:
 # ------------------------------------------------------------------------------
 
 layout:
+	mkdir -p build/layout build/gds build/mag
 	python3 -m tams.sizes $(DESIGN)/sizes.toml --tcl build/layout/sizes.tcl
-	mkdir -p build/gds build/mag
 	for cell in $(CELLS); do \
+	  rm -f build/gds/$$cell.gds; \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(DESIGN)/layout/$$cell.tcl < /dev/null || exit 1; \
 	  test -s build/gds/$$cell.gds || { echo "no GDS for $$cell"; exit 1; }; \
 	done
+	klayout -b -rd gds=build/gds/askdemod.gds -rd out=build/layout/askdemod.area -r $(DESIGN)/layout/area.py
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests

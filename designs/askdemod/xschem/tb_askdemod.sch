@@ -22,7 +22,7 @@ C {askdemod.sym} 200 0 0 0 {name=Xdut}
 C {devices/vsource.sym} -300 -160 0 0 {name=Vvdd value="pwl(0 0 1u \{vdd\})"}
 C {devices/vsource.sym} 40 0 3 0 {name=Vin value=0}
 C {devices/bsource.sym} -100 60 0 0 {name=Bin VAR=V FUNC="v(amp)*sin(2*pi*13.56e6*time)"}
-C {devices/vsource.sym} -300 60 0 0 {name=Vamp value="pwl(0 \{ahigh\} 6u \{ahigh\} 6.1u \{alow\} 12u \{alow\} 12.1u \{ahigh\})"}
+C {devices/vsource.sym} -300 60 0 0 {name=Vamp value="pwl(0 \{ahigh\} 12.5u \{ahigh\} 12.6u \{alow\} 25u \{alow\} 25.1u \{ahigh\})"}
 C {devices/capa.sym} 400 60 0 0 {name=Cload value=100f}
 C {devices/lab_pin.sym} -300 -220 3 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 200 -110 3 0 {name=l2 sig_type=std_logic lab=vdd}
@@ -40,10 +40,10 @@ format="tcleval( @value )"
 value=".lib cornerMOShv.lib mos_tt"}
 C {devices/code_shown.sym} 100 200 0 0 {name=NGSPICE only_toplevel=true
 value="
-.param vdd=3.3 ahigh=1 alow=0.1
+.param vdd=3.3 ahigh=2.8 alow=2.5
 .control
 save all
-tran 2n 20u
+tran 5n 40u
 write tb_askdemod.raw
 .endc
 "}

@@ -1,0 +1,116 @@
+# ==============================================================================
+# askdemod.tcl   ASK demodulator top cell
+# ==============================================================================
+
+source [file join [file dirname [info script]] common.tcl]
+
+set cell_anchors [dict create]
+foreach name {askdemod_rectifier askdemod_shaper askdemod_driver} {
+    source [file join $build layout $name.anchors.tcl]
+}
+addpath [file join $build mag]
+
+cell_begin askdemod
+
+proc anchor_of {cell name} {
+    return [dict get $::cell_anchors $cell $name]
+}
+
+proc at {cell name} {
+    lassign [anchor_of $cell $name] x y
+    lassign $::origin($cell) x0 y0
+    return [list [+ $x $x0] [+ $y $y0]]
+}
+
+proc place {cell x y} {
+    set ::origin($cell) [list $x $y]
+    setbox $x $y $x $y
+    getcell $cell
+}
+
+# ------------------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------------------
+
+# The shaper's guard ring keeps NW.d1 and the ThickGateOx space (TGO.e) from
+# the rectifier's outer Activ, each Activ carrying 0.27 um of ThickGateOx.
+set tgo_edge  0.27
+set tgo_space 0.86
+
+set shaper_x [+ [lindex [anchor_of askdemod_rectifier edge] 0] \
+    $tgo_edge $tgo_space $tgo_edge -$rule(nw_tap)]
+set rectifier_y [- [lindex [anchor_of askdemod_shaper env] 1] \
+    [lindex [anchor_of askdemod_rectifier env] 1]]
+
+place askdemod_rectifier 0 $rectifier_y
+place askdemod_shaper $shaper_x 0
+
+# The driver fills the rectifier's top right corner, its tie in line with the
+# rectifier's.
+lassign [at askdemod_rectifier slot] slot_x slot_y
+set driver_x [- $slot_x [lindex [anchor_of askdemod_driver corner] 0]]
+if {$driver_x < [lindex [at askdemod_rectifier slot_left] 0]} {
+    error "the driver does not fit beside the rectifier's middle row"
+}
+place askdemod_driver $driver_x $slot_y
+
+# ------------------------------------------------------------------------------
+# env
+# ------------------------------------------------------------------------------
+
+lassign [at askdemod_rectifier env] x0 y
+lassign [at askdemod_shaper env] x1
+hwire m2 $y [- $x0 0.15] [+ $x1 0.15]
+
+# ------------------------------------------------------------------------------
+# vdd
+# ------------------------------------------------------------------------------
+
+lassign [at askdemod_rectifier vdd_rail] x0 y0
+lassign [at askdemod_driver vdd_rail] x1 y1
+set turn_x [/ [+ $x0 0.10 $rule(nw_tap) $driver_x] 2.0]
+path m1 [list $x0 $y0 $turn_x $y0 $turn_x $y1 $x1 $y1]
+
+lassign [at askdemod_driver vdd_right] x0 y
+lassign [at askdemod_shaper ring_left] x1
+hwire m1 $y $x0 $x1
+
+# ------------------------------------------------------------------------------
+# vss
+# ------------------------------------------------------------------------------
+
+lassign [at askdemod_rectifier vss_rail] x0 y
+lassign [at askdemod_driver vss_rail] x1
+hwire m1 $y $x0 $x1 0.18
+
+set gap_x [/ [+ [lindex [at askdemod_rectifier vss] 0] $shaper_x] 2.0]
+lassign [at askdemod_rectifier vss] x0 y0
+lassign [at askdemod_shaper vss] x1 y1
+path m2 [list $x0 $y0 $gap_x $y0 $gap_x $y1 $x1 $y1]
+
+# ------------------------------------------------------------------------------
+# shaper
+# ------------------------------------------------------------------------------
+
+lassign [at askdemod_shaper shaper] x0 y0
+lassign [at askdemod_driver shaper] x1 y1
+path m3 [list $x0 $y0 $x1 $y0 $x1 $y1]
+via_stack $x1 $y1
+
+# ------------------------------------------------------------------------------
+# Ports and net names
+# ------------------------------------------------------------------------------
+
+pin in  m1 {*}[at askdemod_rectifier in] 1
+pin out m1 {*}[at askdemod_driver out] 2
+lassign [at askdemod_driver vdd_right] x0 y
+pin vdd m1 [/ [+ $x0 [lindex [at askdemod_shaper ring_left] 0]] 2.0] $y 3
+pin vss m2 $gap_x [/ [+ [lindex [at askdemod_rectifier vss] 1] [lindex [at askdemod_shaper vss] 1]] 2.0] 4
+
+lassign [at askdemod_shaper env] x y
+net_label env    m2 [- $x 0.30] $y
+net_label shaper m3 [/ [+ [lindex [at askdemod_shaper shaper] 0] $driver_x] 2.0] \
+    [lindex [at askdemod_shaper shaper] 1]
+
+cell_end
+quit -noprompt

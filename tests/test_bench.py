@@ -1,0 +1,85 @@
+# ==============================================================================
+# test_bench.py   link decks and the post script against .meas
+# ==============================================================================
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tams import bench, link
+from tams.prbs import read_pattern
+
+ROOT    = Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "build" / "spice" / "askdemod.spice"
+KIT     = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+
+# ------------------------------------------------------------------------------
+# Generated decks
+# ------------------------------------------------------------------------------
+
+def test_committed_decks_match_generator():
+    assert bench.main(["--check"]) == 0
+
+
+def test_envelope_steps_at_changed_bits_only():
+    period = 4e-6
+    points = bench.amplitude([1, 1, 0, 0, 1], period, 2.8, 2.5)
+    assert points == [(0.0, 2.8), (2 * period, 2.8), (2 * period + 100e-9, 2.5),
+                      (4 * period, 2.5), (4 * period + 100e-9, 2.8)]
+
+
+def test_deck_runs_half_a_bit_past_the_last_bit():
+    deck = (ROOT / "designs/askdemod/benches/prbs240k.sp").read_text()
+    stop = float(re.search(r"(?m)^\.tran \S+ (\S+)", deck)[1])
+    assert stop == pytest.approx(64.5 / 240e3, rel=1e-9)
+
+
+def test_unknown_bench_fails(capsys):
+    assert bench.main(["nokit"]) == 1
+    assert "no bench 'nokit'" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Post script against .meas in the same run
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def typical_run(tmp_path_factory):
+    if not NETLIST.exists():
+        pytest.fail(f"{NETLIST} is missing: run make netlists first")
+    folder = tmp_path_factory.mktemp("prbs240k")
+    deck = (ROOT / "designs/askdemod/benches/prbs240k.sp").read_text()
+    deck = re.sub(r"(?m)^\.include .*askdemod\.spice$", f".include {NETLIST}", deck)
+    (folder / "prbs240k.sp").write_text(deck)
+    shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    environment = os.environ | {"PDK": "ihp-sg13g2", "PDK_ROOT": str(KIT.parent)}
+    done = subprocess.run(["ngspice", "-b", "prbs240k.sp"], cwd=folder, env=environment,
+                          capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    measured = {name: float(value) for name, value in
+                re.findall(r"(?m)^(idd_meas|width_meas)\s*=\s*(\S+)", done.stdout)}
+    assert set(measured) == {"idd_meas", "width_meas"}, done.stdout[-2000:]
+    return folder, measured
+
+
+def test_mean_current_matches_meas(typical_run):
+    folder, measured = typical_run
+    time, out, vdd, idd, iin = link.read_data(folder / "link.txt")
+    figures = link.figures(time, out, vdd, idd, iin, read_pattern(ROOT / "tests/fixtures/prbs64.txt"), 240e3)
+    assert figures["idd_ua"] == pytest.approx(-measured["idd_meas"] * 1e6, rel=5e-3)
+
+
+def test_pulse_width_matches_meas(typical_run):
+    # The deck measures the third high pulse of OUT (bits 20 and 21) at vdd/2.
+    folder, measured = typical_run
+    time, out, vdd, idd, iin = link.read_data(folder / "link.txt")
+    cross_time, rising = link.crossings(time, out - 1.65)
+    width = cross_time[~rising][2] - cross_time[rising][2]
+    assert width == pytest.approx(measured["width_meas"], rel=1e-2)
+    assert width == pytest.approx(2 / 240e3, abs=0.25 / 240e3)
