@@ -38,18 +38,22 @@ NETS = {
         "M15": "env nb vss vss",
     },
     "askdemod_shaper": {
-        "M3":  "shaper bias env vdd",
+        "M3":  "shaper bias env env",
         "M4":  "shaper bias vss vss",
-        "M5":  "bias bias shaper vdd",
+        "M5":  "bias bias shaper env",
         "M11": "vss bias vss vss",
         "M9":  "bias shaper loop vss",
         "M10": "loop bias vss vss",
     },
     "askdemod_driver": {
-        "MP1": "drv shaper vdd vdd",
-        "MN1": "drv shaper vss vss",
-        "MP2": "out drv vdd vdd",
-        "MN2": "out drv vss vss",
+        "MP1": "p1 shaper vdd vdd",
+        "MP2": "drv shaper p1 vdd",
+        "MPF": "vss drv p1 vdd",
+        "MN2": "drv shaper n1 vss",
+        "MN1": "n1 shaper vss vss",
+        "MNF": "vdd drv n1 vss",
+        "MP3": "out drv vdd vdd",
+        "MN3": "out drv vss vss",
     },
 }
 SCALE  = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}

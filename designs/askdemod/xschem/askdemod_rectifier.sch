@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 680 -160 3 0 {name=l14 sig_type=std_logic lab=rect}
 C {devices/lab_pin.sym} 680 -40 1 0 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 710 -100 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 660 -100 0 0 {name=M7
-l=12u
+l=4u
 w=0.3u
 ng=1
 m=1

@@ -8,7 +8,7 @@ T {askdemod_shaper   slicer and self-sampled discharge loop} -320 -260 0 0 0.5 0
 N -50 -100 -20 -100 {lab=bias}
 N 20 -160 20 -130 {lab=env}
 N 20 -70 20 -40 {lab=shaper}
-N 20 -100 50 -100 {lab=vdd}
+N 20 -100 50 -100 {lab=env}
 N 170 -100 200 -100 {lab=bias}
 N 240 -160 240 -130 {lab=shaper}
 N 240 -70 240 -40 {lab=vss}
@@ -16,7 +16,7 @@ N 240 -100 270 -100 {lab=vss}
 N 390 -100 420 -100 {lab=bias}
 N 460 -160 460 -130 {lab=shaper}
 N 460 -70 460 -40 {lab=bias}
-N 460 -100 490 -100 {lab=vdd}
+N 460 -100 490 -100 {lab=env}
 N 610 -100 640 -100 {lab=bias}
 N 680 -160 680 -130 {lab=vss}
 N 680 -70 680 -40 {lab=vss}
@@ -36,10 +36,10 @@ C {devices/iopin.sym} -260 -20 0 0 {name=p4 lab=vss}
 C {devices/lab_pin.sym} -50 -100 0 0 {name=l1 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 20 -160 3 0 {name=l2 sig_type=std_logic lab=env}
 C {devices/lab_pin.sym} 20 -40 1 0 {name=l3 sig_type=std_logic lab=shaper}
-C {devices/lab_pin.sym} 50 -100 0 1 {name=l4 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 50 -100 0 1 {name=l4 sig_type=std_logic lab=env}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=M3
 l=0.5u
-w=4u
+w=2u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 240 -160 3 0 {name=l6 sig_type=std_logic lab=shaper}
 C {devices/lab_pin.sym} 240 -40 1 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 270 -100 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 220 -100 0 0 {name=M4
-l=8u
+l=4u
 w=0.3u
 ng=1
 m=1
@@ -60,10 +60,10 @@ spiceprefix=X
 C {devices/lab_pin.sym} 390 -100 0 0 {name=l9 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 460 -160 3 0 {name=l10 sig_type=std_logic lab=shaper}
 C {devices/lab_pin.sym} 460 -40 1 0 {name=l11 sig_type=std_logic lab=bias}
-C {devices/lab_pin.sym} 490 -100 0 1 {name=l12 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 490 -100 0 1 {name=l12 sig_type=std_logic lab=env}
 C {sg13g2_pr/sg13_hv_pmos.sym} 440 -100 0 0 {name=M5
-l=1u
-w=0.3u
+l=0.5u
+w=0.6u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -86,8 +86,8 @@ C {devices/lab_pin.sym} 900 -160 3 0 {name=l18 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 900 -40 1 0 {name=l19 sig_type=std_logic lab=loop}
 C {devices/lab_pin.sym} 930 -100 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 880 -100 0 0 {name=M9
-l=0.6u
-w=1u
+l=20u
+w=0.3u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 20 100 3 0 {name=l22 sig_type=std_logic lab=loop}
 C {devices/lab_pin.sym} 20 220 1 0 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 50 160 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 160 0 0 {name=M10
-l=30u
+l=20u
 w=0.3u
 ng=1
 m=1
