@@ -32,35 +32,31 @@ proc place {cell x y} {
 # Placement
 # ------------------------------------------------------------------------------
 
+# The driver fills the rectifier's top right corner, its tie in line with the
+# rectifier's, and runs on past the rectifier's right edge.
+place askdemod_rectifier 0 0
+lassign [at askdemod_rectifier slot] driver_x slot_y
+place askdemod_driver $driver_x $slot_y
+
 # The shaper's guard ring keeps NW.d1 and the ThickGateOx space (TGO.e) from
-# the rectifier's outer Activ, each Activ carrying 0.27 um of ThickGateOx.
+# the outer Activ of the rectifier and the driver, each Activ carrying 0.27 um
+# of ThickGateOx.
 set tgo_edge  0.27
 set tgo_space 0.86
 
-set shaper_x [+ [lindex [anchor_of askdemod_rectifier edge] 0] \
-    $tgo_edge $tgo_space $tgo_edge -$rule(nw_tap)]
-set rectifier_y [- [lindex [anchor_of askdemod_shaper env] 1] \
-    [lindex [anchor_of askdemod_rectifier env] 1]]
-
-place askdemod_rectifier 0 $rectifier_y
+set outer [max [lindex [at askdemod_rectifier edge] 0] [lindex [at askdemod_driver corner] 0]]
+set shaper_x [+ $outer $tgo_edge $tgo_space $tgo_edge -$rule(nw_tap)]
 place askdemod_shaper $shaper_x 0
 
-# The driver fills the rectifier's top right corner, its tie in line with the
-# rectifier's.
-lassign [at askdemod_rectifier slot] slot_x slot_y
-set driver_x [- $slot_x [lindex [anchor_of askdemod_driver corner] 0]]
-if {$driver_x < [lindex [at askdemod_rectifier slot_left] 0]} {
-    error "the driver does not fit beside the rectifier's middle row"
-}
-place askdemod_driver $driver_x $slot_y
+set gap_x [/ [+ [lindex [at askdemod_rectifier corner] 0] $shaper_x] 2.0]
 
 # ------------------------------------------------------------------------------
 # env
 # ------------------------------------------------------------------------------
 
-lassign [at askdemod_rectifier env] x0 y
-lassign [at askdemod_shaper env] x1
-hwire m2 $y [- $x0 0.15] [+ $x1 0.15]
+lassign [at askdemod_rectifier env] x0 y0
+lassign [at askdemod_shaper env] x1 y1
+path m2 [list $x0 $y0 $gap_x $y0 $gap_x $y1 $x1 $y1]
 
 # ------------------------------------------------------------------------------
 # vdd
@@ -83,7 +79,6 @@ lassign [at askdemod_rectifier vss_rail] x0 y
 lassign [at askdemod_driver vss_rail] x1
 hwire m1 $y $x0 $x1 0.18
 
-set gap_x [/ [+ [lindex [at askdemod_rectifier vss] 0] $shaper_x] 2.0]
 lassign [at askdemod_rectifier vss] x0 y0
 lassign [at askdemod_shaper vss] x1 y1
 path m2 [list $x0 $y0 $gap_x $y0 $gap_x $y1 $x1 $y1]

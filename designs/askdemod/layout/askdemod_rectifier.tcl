@@ -36,7 +36,8 @@ ntap $m1_left $rect_bottom $m1_right [+ $rect_bottom $t]
 
 # The substrate tie keeps its pSD, 0.03 um beyond its Activ, 0.40 um from the
 # M13 gate (pSD.j1). It stops past the middle of M14 and leaves the top right
-# corner to the driver, which the top cell places there.
+# corner to the driver, which the top cell places there and lets run on past
+# the right edge.
 set vss_bottom [+ [max $m13_top $m14_top] 0.45]
 set vss_top    [+ $vss_bottom $t]
 set vss_y      [+ $vss_bottom [/ $t 2.0]]
@@ -172,19 +173,23 @@ vwire m1 $x [lindex [sd_box M12 1] 1] $vdd_low
 # env
 # ------------------------------------------------------------------------------
 
-set env_y $vdd_y
+# The output leaves at the right edge below the vss tie, which keeps Metal2
+# free over the top right corner for the driver.
+set env_y      $vdd_y
+set env_exit_y [- $vss_bottom 1.00]
 
-lassign [sd M15 0] x y
+lassign [sd M15 0] env_x y
 set y [- $y 0.10]
-via1 $x $y
+via1 $env_x $y
 lassign [gate M14 bottom] - y14
-via1 $x $y14
-vwire m2 $x $y14 $env_y
+via1 $env_x $y14
+vwire m2 $env_x $y14 $env_y
+hwire m2 $env_exit_y $env_x $right
 
 lassign [sd M2 1] x y
 via1 $x $y
 vwire m2 $x $y $env_y
-hwire m2 $env_y [- $x 0.13] $right
+hwire m2 $env_y [- $x 0.13] [+ $env_x 0.13]
 
 # ------------------------------------------------------------------------------
 # Ports and net names
@@ -192,7 +197,7 @@ hwire m2 $env_y [- $x 0.13] $right
 
 lassign [sd M1 1] x
 pin in  m1 $x [lindex [gate M1 bottom] 1] 1
-pin env m2 [- $right 0.15] $env_y 2
+pin env m2 [- $right 0.15] $env_exit_y 2
 lassign [sd M6 0] x y
 pin vdd m1 $x [/ [+ $y $vdd_low] 2.0] 3
 pin vss m2 [- $right 0.15] $exit_y 4
@@ -200,8 +205,7 @@ pin vss m2 [- $right 0.15] $exit_y 4
 anchor edge      $m14_right 0
 anchor vdd_rail  [- $band_right $rule(nw_tap) $rule(cont_act) -$rule(cont_m1) 0.10] $vdd_y
 anchor vss_rail  [- $vss_end $rule(cont_act) -$rule(cont_m1) 0.10] $vss_y
-anchor slot      $m14_right $vss_bottom
-anchor slot_left [max [+ $vss_end 0.30] [+ $band_right $rule(nw_tap)]] $vss_bottom
+anchor slot      [max [+ $vss_end 0.30] [+ $band_right $rule(nw_tap)]] $vss_bottom
 
 net_label rect m1 $rect_x [/ [+ [lindex [gate M13 bottom] 1] $rail_low] 2.0]
 net_label nb   m1 [+ [lindex [gate M6 top] 0] 0.30] $nb_y
