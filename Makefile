@@ -5,6 +5,7 @@
 export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export PATH     := $(CURDIR)/.venv/bin:$(PATH)
+export PYTHON_EXE ?= /opt/eda/bin/python3
 
 KIT      := $(PDK_ROOT)/$(PDK)
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
@@ -52,8 +53,13 @@ layout:
 signoff: netlists layout
 	signoff run signoff/askdemod.toml
 
+lvs-klayout:
+	python3 -m tams.lvs_klayout --deck $(KIT)/libs.tech/klayout/tech/lvs/run_lvs.py \
+	  --gds build/gds --spice build/spice --out build/lvs-klayout $(CELLS)
+
 test: netlists layout
 	python3 -m pytest -q tests
+	$(MAKE) lvs-klayout
 	signoff run signoff/askdemod.toml
 
 clean:

@@ -13,7 +13,7 @@ Two commands are used, from the root of a clone whose `.venv` holds the package 
 | `make` | writes the netlists and the layout from designs/askdemod/sizes.toml, then runs `signoff run signoff/askdemod.toml` |
 | `make test` | builds the same and runs the tests (pytest, then `signoff run`) |
 
-`.ci/run` installs what CI uses, runs `make test` and prints signoff/pending, the list of items not yet met.
+`make test` also runs `make lvs-klayout`, which compares every built GDS with its netlist through the kit's KLayout LVS deck, because `signoff` compares with Magic and netgen only. `.ci/run` installs what CI uses, runs `make test` and prints signoff/pending, the list of items not yet met.
 
 ## 2 Layout of the repository
 
