@@ -83,3 +83,26 @@ def test_pulse_width_matches_meas(typical_run):
     width = cross_time[~rising][2] - cross_time[rising][2]
     assert width == pytest.approx(measured["width_meas"], rel=1e-2)
     assert width == pytest.approx(2 / 240e3, abs=0.25 / 240e3)
+
+
+# ------------------------------------------------------------------------------
+# Long space run at a hot, fast crossing
+# ------------------------------------------------------------------------------
+
+@pytest.mark.xfail(strict=False, reason="bias droops through M9 during a long space at ff, 3.3 V, 125 C, "
+                                        "and OUT reads a false mark after about 220 us of idle (miss:idle_space_ff_hot)")
+def test_idle_space_ff_hot(tmp_path):
+    if not NETLIST.exists():
+        pytest.fail(f"{NETLIST} is missing: run make netlists first")
+    deck = (ROOT / "designs/askdemod/benches/idle_space.sp").read_text()
+    deck = re.sub(r"(?m)^\.include .*askdemod\.spice$", f".include {NETLIST}", deck)
+    deck = deck.replace(".lib cornerMOShv.lib mos_tt", ".lib cornerMOShv.lib mos_ff\n.temp 125")
+    (tmp_path / "idle_space.sp").write_text(deck)
+    shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", tmp_path / ".spiceinit")
+    environment = os.environ | {"PDK": "ihp-sg13g2", "PDK_ROOT": str(KIT.parent)}
+    done = subprocess.run(["ngspice", "-b", "idle_space.sp"], cwd=tmp_path, env=environment,
+                          capture_output=True, text=True, timeout=900)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    time, out, vdd, idd, iin = link.read_data(tmp_path / "link.txt")
+    figures = link.figures(time, out, vdd, idd, iin, read_pattern(ROOT / "tests/cases/idle_space.txt"), 240e3)
+    assert figures["bit_errors"] == 0

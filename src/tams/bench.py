@@ -31,7 +31,8 @@ class Link:
 # ------------------------------------------------------------------------------
 
 LINKS = {
-    "prbs240k": Link("tests/fixtures/prbs64.txt", 240e3),
+    "prbs240k":   Link("tests/fixtures/prbs64.txt", 240e3),
+    "idle_space": Link("tests/cases/idle_space.txt", 240e3),
 }
 
 

@@ -1,0 +1,78 @@
+=============================
+Design review of askdemod
+=============================
+
+1 Cases
+=======
+
+The cases below were found by reading the plan and the specification. Each was
+then run in the shortest simulation that shows it, where the part exists, and
+the table gives the result, the severity, the fix or the reason for none, and
+the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - The preamplifier has one AZ pin and no defined preamble. If AZ is held
+       high through an alternating preamble, a single sample holds the last
+       bit's level, so the threshold sits on the mark or space envelope
+       instead of between them, and data fails.
+     - serious
+     - Not built yet. Rule for the preamplifier: the preamble alternates mark
+       and space, one capacitor samples a mark and one a space, and the two
+       are shared before data, so that the stored level is their mean; the AZ
+       waveform and its tolerance against the preamble's bit edges are given
+       in its description, and lowmd and the datasheet use the same
+       definition.
+     - The preamp rows of signoff/pending name this rule; lowmd is not
+       written yet.
+   * - 2
+     - During a space, bias is held only by the charge on M11. At ff, 3.3 V
+       and 125 °C the leakage of M9, whose gate sits on the shaper's low
+       level of about 0.2 V, discharges bias at 74 mV/ms at first and faster
+       as M3 turns on. After about 220 us of continuous space, OUT reads a
+       false mark. At the other 125 °C combinations the drift stays below
+       6 mV/ms over 250 us, and prbs64 (at most six spaces in a row) passes
+       everywhere.
+     - serious for a link that idles at space; none for the specified
+       patterns
+     - Still open. A longer M9 (0.3/40) cut the first drift to 17 mV/ms and
+       held the 250 us idle, but the drift still grows as bias falls. Gating
+       M9 from OUT removed the drift, but raised the shaper's low level to
+       0.62 V at ff, 125 °C and gave two errors at ff_cold, so neither was
+       adopted. The specification states no longest space run.
+     - tests/test_bench.py::test_idle_space_ff_hot (xfail), the
+       idle_space deck (7 marks, 60 spaces, 8 data bits), and the row
+       miss:idle_space_ff_hot in signoff/pending.
+
+2 Runs
+======
+
+Case 2 was run with ``designs/askdemod/benches/idle_space.sp`` on the xschem
+netlist of commit b8c6b04 at four corners, one ngspice run each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Drift of bias over the space
+     - OUT during the space
+   * - ff, 3.3 V, 125 °C
+     - -74 mV/ms over the first 20 bits, then faster
+     - false mark at bit 61, 54 bits into the space
+   * - fs, 3.3 V, 125 °C
+     - -5.8 mV/ms
+     - low throughout
+   * - sf, 3.3 V, 125 °C
+     - -1.6 mV/ms
+     - low throughout
+   * - ss, 3.0 V, 125 °C
+     - +0.7 mV/ms
+     - low throughout
