@@ -49,19 +49,26 @@ def test_unknown_bench_fails(capsys):
 # Post script against .meas in the same run
 # ------------------------------------------------------------------------------
 
-@pytest.fixture(scope="module")
-def typical_run(tmp_path_factory):
+def run_deck(name, folder, section="mos_tt", temperature=None):
+    """Run a bench deck on the xschem netlist in folder, at a process section and temperature."""
     if not NETLIST.exists():
         pytest.fail(f"{NETLIST} is missing: run make netlists first")
-    folder = tmp_path_factory.mktemp("prbs240k")
-    deck = (ROOT / "designs/askdemod/benches/prbs240k.sp").read_text()
+    deck = (ROOT / f"designs/askdemod/benches/{name}.sp").read_text()
     deck = re.sub(r"(?m)^\.include .*askdemod\.spice$", f".include {NETLIST}", deck)
-    (folder / "prbs240k.sp").write_text(deck)
+    corner = f".lib cornerMOShv.lib {section}" + (f"\n.temp {temperature}" if temperature is not None else "")
+    (folder / f"{name}.sp").write_text(deck.replace(".lib cornerMOShv.lib mos_tt", corner))
     shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     environment = os.environ | {"PDK": "ihp-sg13g2", "PDK_ROOT": str(KIT.parent)}
-    done = subprocess.run(["ngspice", "-b", "prbs240k.sp"], cwd=folder, env=environment,
-                          capture_output=True, text=True, timeout=600)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+                          capture_output=True, text=True, timeout=900)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    return done
+
+
+@pytest.fixture(scope="module")
+def typical_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("prbs240k")
+    done = run_deck("prbs240k", folder)
     measured = {name: float(value) for name, value in
                 re.findall(r"(?m)^(idd_meas|width_meas)\s*=\s*(\S+)", done.stdout)}
     assert set(measured) == {"idd_meas", "width_meas"}, done.stdout[-2000:]
@@ -92,17 +99,7 @@ def test_pulse_width_matches_meas(typical_run):
 @pytest.mark.xfail(strict=False, reason="bias droops through M9 during a long space at ff, 3.3 V, 125 C, "
                                         "and OUT reads a false mark after about 220 us of idle (miss:idle_space_ff_hot)")
 def test_idle_space_ff_hot(tmp_path):
-    if not NETLIST.exists():
-        pytest.fail(f"{NETLIST} is missing: run make netlists first")
-    deck = (ROOT / "designs/askdemod/benches/idle_space.sp").read_text()
-    deck = re.sub(r"(?m)^\.include .*askdemod\.spice$", f".include {NETLIST}", deck)
-    deck = deck.replace(".lib cornerMOShv.lib mos_tt", ".lib cornerMOShv.lib mos_ff\n.temp 125")
-    (tmp_path / "idle_space.sp").write_text(deck)
-    shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", tmp_path / ".spiceinit")
-    environment = os.environ | {"PDK": "ihp-sg13g2", "PDK_ROOT": str(KIT.parent)}
-    done = subprocess.run(["ngspice", "-b", "idle_space.sp"], cwd=tmp_path, env=environment,
-                          capture_output=True, text=True, timeout=900)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    run_deck("idle_space", tmp_path, "mos_ff", 125)
     time, out, vdd, idd, iin = link.read_data(tmp_path / "link.txt")
     figures = link.figures(time, out, vdd, idd, iin, read_pattern(ROOT / "tests/cases/idle_space.txt"), 240e3)
     assert figures["bit_errors"] == 0
