@@ -43,11 +43,10 @@ the test or run that covers it.
        everywhere.
      - serious for a link that idles at space; none for the specified
        patterns
-     - Still open. A longer M9 (0.3/40) cut the first drift to 17 mV/ms and
-       held the 250 us idle, but the drift still grows as bias falls. Gating
-       M9 from OUT removed the drift, but raised the shaper's low level to
-       0.62 V at ff, 125 °C and gave two errors at ff_cold, so neither was
-       adopted. The specification states no longest space run.
+     - Still open, after the attempts listed in section 2. A longer M9
+       slows the drift but does not stop its growth, and gating M9 from OUT
+       stops the drift but leaves no M10 length that also passes prbs64 at
+       every corner. The specification states no longest space run.
      - tests/test_bench.py::test_idle_space_ff_hot (xfail), the
        idle_space deck (7 marks, 60 spaces, 8 data bits), and the row
        miss:idle_space_ff_hot in signoff/pending.
@@ -76,3 +75,32 @@ netlist of commit b8c6b04 at four corners, one ngspice run each.
    * - ss, 3.0 V, 125 °C
      - +0.7 mV/ms
      - low throughout
+
+The attempts at a fix were run with the same deck at ff, 3.3 V and 125 °C,
+and with prbs240k on the schematic, and none was adopted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change to the loop
+     - idle_space at ff, 3.3 V, 125 °C
+     - prbs240k
+   * - M9 as two 0.3/10 devices in series
+     - -74 mV/ms, false mark as before
+     - not run
+   * - M9 0.3/40
+     - -17 mV/ms over the first 20 bits, no false mark in 60 bits
+     - not run; the drift still grows as bias falls, and M9 no longer fits
+       the drawn shaper
+   * - M9 gate on OUT, M9 0.3/20, M10 0.3/20
+     - +6 mV/ms, shaper low at 0.62 V
+     - two errors at ff_cold
+   * - M9 gate on OUT, M9 0.3/2, M10 0.3/40
+     - -3 mV/ms
+     - 20 errors at ff_cold, two at fs, 3.0 V, -40 °C
+   * - M9 gate on OUT, M9 0.3/2, M10 0.3/20
+     - +1 mV/ms
+     - six errors at sf_cold, 14 at ff, 3.3 V, 125 °C
+   * - M9 gate on OUT, M9 0.3/2, M10 0.3/10
+     - the space is never read at ff, 3.3 V, 125 °C
+     - not run
