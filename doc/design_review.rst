@@ -90,8 +90,7 @@ and with prbs240k on the schematic, and none was adopted.
      - not run
    * - M9 0.3/40
      - -17 mV/ms over the first 20 bits, no false mark in 60 bits
-     - not run; the drift still grows as bias falls, and M9 no longer fits
-       the drawn shaper
+     - not run, because the drift still grows as bias falls
    * - M9 gate on OUT, M9 0.3/20, M10 0.3/20
      - +6 mV/ms, shaper low at 0.62 V
      - two errors at ff_cold
