@@ -14,7 +14,7 @@ The measured times are given in the following table.
 | sf_cold | 103.7 |
 | fs_hot | 92.2 |
 
-The slowest corner is ff_cold at 105.6 s, more than five times the target of 20 s a run, so the target is not met. A run takes about 70,000 time points, which the 13.56 MHz carrier over 64.5 bits needs at 19 points a period, and each point costs about 1.5 ms with 23 PSP devices and the wire network. On the schematic netlist a run took about 40 s, extrapolated from a 60 us run before the damping and KLU were added. Two changes were kept. KLU took ff_cold from 118.9 s to 90.4 s in one measurement (105.6 s in the measurement above), with the same figures to six digits at a 2.5 ns step, and a 10 ns step was slower (108.7 s) because more steps were rejected. The damping `.option xmu=0.3` costs about 20 % and removes integration ringing on OUT (section 2). Tolerances (reltol, trtol) were left at their defaults.
+The slowest corner is ff_cold at 105.6 s, more than five times the target of 20 s a run, so the target is not met. A run takes about 70,000 time points, which the 13.56 MHz carrier over 64.5 bits needs at 19 points a period, and each point costs about 1.5 ms with 23 PSP devices and the wire network. On the schematic netlist a run took about 40 s, extrapolated from a 60 us run before the damping and KLU were added. Two changes were kept. KLU took ff_cold from 118.9 s to 90.4 s in one measurement (105.6 s in the measurement above), with the same figures to six digits at a 2.5 ns step, and a 10 ns step was slower (108.7 s) because more steps were rejected. The damping `.option xmu=0.3` costs about 20 % and removes integration ringing on OUT (section 2). Tolerances (reltol, trtol) were left at their defaults. One measurement of a looser truncation error at ff_cold, run three at a time beside another job, gave 115.4 s at trtol = 7 (the default), 84.9 s at trtol = 14 and 82.4 s at trtol = 25, with idd_ua 0.9 % and 0.7 % lower and latency_ns 0.8 % and 2.9 % lower. That is not enough to reach the target, so it was not adopted.
 
 ## 2 Convergence of the step
 
