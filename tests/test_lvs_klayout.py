@@ -88,3 +88,13 @@ def test_driver_width_change_fails(tmp_path):
     assert result.returncode == 1
     assert f"lvs-klayout: {CELL} FAIL, netlists do not match" in result.stdout
     assert re.search(r"device \S+ / MN3: MatchWithWarning \(W=1 / W=1\.2\)", result.stdout), result.stdout
+
+
+def test_missing_netlist_fails(tmp_path):
+    spice = tmp_path / "spice"
+    spice.mkdir()
+
+    result = run_deck(spice, tmp_path / "out")
+
+    assert result.returncode == 1
+    assert f"lvs-klayout: {CELL} FAIL" in result.stdout
