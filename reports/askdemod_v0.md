@@ -22,7 +22,7 @@ The sizes are in designs/askdemod/sizes.toml, marked hand-sized. They were chose
 |---|---|---|
 | M3 and M5 wells on vdd, M5 narrow | ff at 125 °C | M3 stayed in triode at the mark, so the space did not turn it off |
 | M3 and M5 wells on vdd, M5 wider | ss at -40 °C and 3.0 V | too little headroom: bias settled at 0.66 V, M4 carried about 4 nA and shaper took more than a bit to fall |
-| M5 well on shaper | typ, ff at 125 °C, sf_cold | bias fell faster than M10 could discharge it, through the p+ drain of M5 forward-biased into its well when shaper fell |
+| M5 well on shaper | typ, ff at 125 °C, sf_cold | when shaper fell, the p+ drain of M5 (bias) was forward-biased into its well, and bias fell with shaper |
 | plain first inverter | fs_hot, fs at -40 °C and 3.0 V | OUT chattered while shaper crossed the inverter threshold in carrier-rate steps |
 
 ## 2 Sign-off figures
