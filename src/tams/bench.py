@@ -47,11 +47,15 @@ def amplitude(bits, period, mark, space):
 
 
 def width_edge(bits):
-    """Rise count of the second mark run that starts after bit 1; OUT's first rise comes with the supply."""
+    """Rise count of OUT for the second mark run that starts after bit 1.
+
+    OUT's first rise comes with the supply, so the count holds only for a
+    pattern that opens with a mark.
+    """
     starts = [index for index in range(1, len(bits)) if bits[index] and not bits[index - 1]]
-    if len(starts) < 2:
-        raise PatternError("pattern has fewer than two mark runs after bit 1")
-    return 2 + bool(bits[0])
+    if not bits[0] or len(starts) < 2:
+        raise PatternError("the width cross-check needs a pattern that opens with a mark and has two more mark runs")
+    return 3
 
 
 def render(name):
