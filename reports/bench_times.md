@@ -35,4 +35,4 @@ Every figure agrees within 2 %, and the decisions are the same, so the step stay
 
 ## 3 Whole run
 
-`bash .ci/run` on a fresh clone at commit bf3b557 took 13 minutes on 8 cores. Its sign-off ran 50 prbs240k runs (5 corners, the 5 corners again at 3.3 V for supply_current, and 40 mismatch samples at typ). At about 100 s of CPU each, these are about 83 minutes of CPU, so the same run on 2 cores would take about 42 minutes for the benches alone, within the 60 minutes but with little margin for the start-up and stretch benches still to come.
+`bash .ci/run` on a fresh clone with an empty HOME was timed twice. At commit bf3b557 it took 13 minutes on 8 cores. At commit 2904900, restricted to 2 cores with `taskset -c 0,1`, it took 48 min 16 s of wall time (94 min of CPU) and ended with SIGNOFF OPEN and exit 0. Its pytest step took 2 minutes, and its sign-off ran 50 prbs240k runs (5 corners, the 5 corners again at 3.3 V for supply_current, and 40 mismatch samples at typ), which took most of the rest. That leaves about 12 minutes of the 60 for the start-up and stretch benches still to come, so the cost of a prbs240k run has to come down before they are added.
