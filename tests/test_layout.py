@@ -8,10 +8,12 @@ from pathlib import Path
 
 import pytest
 
+from tams import sizes
+
 ROOT   = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "askdemod"
 LAYOUT = DESIGN / "layout"
-SIZES  = tomllib.loads((DESIGN / "sizes.toml").read_text())
+SIZES  = sizes.read(DESIGN / "sizes.toml")
 LIMITS = tomllib.loads((ROOT / "signoff" / "askdemod.limits.toml").read_text())
 AREA   = ROOT / "build" / "layout" / "askdemod.area"
 

@@ -4,17 +4,17 @@
 
 import re
 import shutil
-import tomllib
 from pathlib import Path
 
 import pytest
 
+from tams import sizes
 from tams.sizes import main
 
 ROOT   = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "askdemod"
 SPICE  = ROOT / "build" / "spice"
-SIZES  = tomllib.loads((DESIGN / "sizes.toml").read_text())
+SIZES  = sizes.read(DESIGN / "sizes.toml")
 
 PORTS = {
     "askdemod":           ["in", "out", "vdd", "vss"],
@@ -174,8 +174,8 @@ def test_sizes_rewrites(design, capsys):
 
 
 def test_sizes_missing_key(design, capsys):
-    sizes = design / "sizes.toml"
-    sizes.write_text(re.sub(r"(?m)^ng\s*=.*\n", "", sizes.read_text(), count=1))
+    table = design / "sizes.toml"
+    table.write_text(re.sub(r"(?m)^ng\s*=.*\n", "", table.read_text(), count=1))
 
     code, error = run_sizes(design, capsys)
 
