@@ -52,7 +52,7 @@ def test_clean(capsys):
     assert values["vol_pct"] == pytest.approx(VOL)
     assert values["voh_pct"] == pytest.approx(VOH)
     assert values["width_error_pct"] == pytest.approx(0, abs=1e-6)
-    assert values["first_valid_bit"] == 4
+    assert values["first_valid_bit"] == 1
     assert values["latency_ns"] == pytest.approx(300)
     assert values["iin_peak_ua"] == pytest.approx(4)
 
@@ -64,7 +64,7 @@ def test_printed_format():
     assert result.returncode == 0
     assert result.stderr == ""
     assert result.stdout.splitlines()[0] == "bit_errors = 0"
-    assert result.stdout.splitlines()[5] == "first_valid_bit = 4"
+    assert result.stdout.splitlines()[5] == "first_valid_bit = 1"
     assert [line.split(" = ")[0] for line in result.stdout.splitlines()] == list(FIGURES[:-1])
 
 
@@ -103,7 +103,7 @@ def test_width_error_just_under(capsys):
 
     assert values["width_error_pct"] == pytest.approx(24.5)
     assert values["bit_errors"] == 0
-    assert values["first_valid_bit"] == 4
+    assert values["first_valid_bit"] == 1
 
 
 def test_pulse_just_under_half_bit(capsys):
@@ -138,10 +138,11 @@ def test_vol_just_under(capsys):
 # ------------------------------------------------------------------------------
 
 def test_late_first_rise_passes(capsys):
+    # The opening run is judged from bit 2, where the late rise is clipped.
     values = figures_of("late_rise", capsys)
 
     assert values["bit_errors"] == 0
-    assert values["first_valid_bit"] == 4
+    assert values["first_valid_bit"] == 2
     assert values["width_error_pct"] == pytest.approx(0, abs=1e-6)
     assert values["latency_ns"] == pytest.approx(300)
 
@@ -161,7 +162,7 @@ def test_pulse_open_at_end(capsys):
 
     assert values["bit_errors"] == 0
     assert values["width_error_pct"] == pytest.approx(0, abs=1e-6)
-    assert values["first_valid_bit"] == 4
+    assert values["first_valid_bit"] == 1
     assert values["iin_peak_ua"] == pytest.approx(7)
 
 
@@ -173,7 +174,33 @@ def test_slow_bit_4_edge_is_no_short_pulse(capsys):
     assert values["latency_ns"] == pytest.approx(500)
     assert values["bit_errors"] == 0
     assert values["width_error_pct"] == pytest.approx(10)
-    assert values["first_valid_bit"] == 4
+    assert values["first_valid_bit"] == 2
+
+
+def test_right_from_bit_2(capsys):
+    values = figures_of("right_from_bit2", capsys)
+
+    assert values["bit_errors"] == 0
+    assert values["first_valid_bit"] == 2
+
+
+def test_opening_marks_with_rise_at_1_5_us(capsys):
+    # Judged from bit 1, the low piece before the rise is a short pulse and
+    # the opening run is 30 % of a bit short.
+    values = figures_of("opening_rise", capsys)
+
+    assert values["bit_errors"] == 0
+    assert values["width_error_pct"] == pytest.approx(0, abs=1e-6)
+    assert values["first_valid_bit"] == 2
+
+
+def test_wrong_at_bit_4_only(capsys):
+    # The late rise is both a wrong decision and a short pulse, in bit 4 only.
+    values = figures_of("wrong_at_bit4", capsys)
+
+    assert values["bit_errors"] == 2
+    assert values["first_valid_bit"] == 5
+    assert values["first_valid_bit"] > 4
 
 
 def test_out_never_crossing(capsys):
@@ -279,6 +306,14 @@ def test_bad_fom_input_fails(extra, message):
     assert result.returncode == 1
     assert result.stdout == ""
     assert message in result.stderr
+
+
+def test_data_starting_after_bit_1_fails():
+    result = run_link("--pattern", str(CASES / "late_start.bits"), "--rate", "250e3",
+                      "--data", str(CASES / "late_start.txt"))
+
+    assert result.returncode == 1
+    assert "late_start.txt: data starts at 1e-06 s, after bit 1 begins" in result.stderr
 
 
 def test_pattern_without_space_fails():

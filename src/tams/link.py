@@ -7,6 +7,7 @@ import math
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -90,31 +91,27 @@ def latency(cross_time, cross_rising, pattern, period):
 # Figures
 # ------------------------------------------------------------------------------
 
-def figures(time, out, vdd, idd, iin, pattern, rate):
-    period = 1.0 / rate
-    count = len(pattern)
-    if count < FIRST_BIT:
-        raise PatternError(f"pattern has {count} bits, fewer than {FIRST_BIT}")
-    expected = np.array(pattern[FIRST_BIT - 1:], dtype=bool)
-    if expected.all() or not expected.any():
-        raise PatternError(f"pattern has no {'space' if expected.all() else 'mark'} from bit {FIRST_BIT} on")
+@dataclass
+class Judgement:
+    numbers:      np.ndarray
+    expected:     np.ndarray
+    wrong:        np.ndarray
+    percent:      np.ndarray
+    short:        int
+    width_errors: list
+    bad:          np.ndarray
 
+
+def judge(time, out, vdd, cross_time, pattern, period, delay, first):
+    """Decisions, pulses and widths from bit first on, with the span and pulse clipping at that bit."""
+    count = len(pattern)
+    expected = np.array(pattern[first - 1:], dtype=bool)
     level = out - vdd / 2
-    cross_time, cross_rising = crossings(time, level)
-    delay = latency(cross_time, cross_rising, pattern, period)
-    start = (FIRST_BIT - 1) * period + delay
+    start = (first - 1) * period + delay
     stop = count * period + delay
 
-    if time[0] > (FIRST_BIT - 1) * period:
-        raise LinkError(f"data starts at {time[0]:.6g} s, after bit {FIRST_BIT} begins")
-
-    # wrdata prints 9 significant digits, so a complete run can end a hair
-    # before its nominal stop time.
-    if time[-1] < stop - 1e-6 * period:
-        raise LinkError(f"data ends at {time[-1]:.6g} s, before N T + latency = {stop:.6g} s")
-
     # decisions
-    numbers = np.arange(FIRST_BIT, count + 1)
+    numbers = np.arange(first, count + 1)
     instants = (numbers - 0.5) * period + delay
     decided_out = np.interp(instants, time, out)
     decided_vdd = np.interp(instants, time, vdd)
@@ -129,7 +126,7 @@ def figures(time, out, vdd, idd, iin, pattern, rate):
     inside = (begins < stop) & (ends > start)
 
     # A pulse open at the span start is judged by its whole width. The span
-    # starts where a bit 4 edge is due, so clipping there would turn any edge
+    # starts where an edge is due, so clipping there would turn any edge
     # slower than the median into a short pulse.
     short = inside & (ends - begins < period / 2)
     clipped = np.maximum(begins, start)
@@ -137,9 +134,9 @@ def figures(time, out, vdd, idd, iin, pattern, rate):
     # width of every run of equal bits
     width_errors = []
     bad = wrong.copy()
-    for first, last, mark in runs(pattern, FIRST_BIT):
-        low_edge = (first - 1) * period + delay
-        high_edge = last * period + delay
+    for low, high, mark in runs(pattern, first):
+        low_edge = (low - 1) * period + delay
+        high_edge = high * period + delay
         middle = (low_edge + high_edge) / 2
         pulse = min(np.searchsorted(bounds, middle, side="right") - 1, begins.size - 1)
         if highs[pulse] != mark:
@@ -149,7 +146,7 @@ def figures(time, out, vdd, idd, iin, pattern, rate):
             error = abs(width - (high_edge - low_edge)) / period * 100
         width_errors.append(error)
         if error > WIDTH_LIMIT:
-            bad[first - FIRST_BIT:last - FIRST_BIT + 1] = True
+            bad[low - first:high - first + 1] = True
 
     # bits touched by a short pulse
     period_begins = (numbers - 1) * period + delay
@@ -157,13 +154,53 @@ def figures(time, out, vdd, idd, iin, pattern, rate):
     for begin, end in zip(clipped[short], ends[short]):
         bad |= (begin < period_ends) & (end > period_begins)
 
+    return Judgement(numbers, expected, wrong, percent, int(short.sum()), width_errors, bad)
+
+
+def first_valid_bit(time, out, vdd, cross_time, pattern, period, delay, judged):
+    """First bit from which every decision and width is right, counted from bit 1.
+
+    Below FIRST_BIT the span start moves to each earlier bit in turn, so the
+    opening run is not charged with the supply ramp. It is sought only where
+    the judgement from FIRST_BIT itself is clean.
+    """
+    if judged.bad.any():
+        return int(judged.numbers[judged.bad].max() + 1)
+    for first in range(1, FIRST_BIT):
+        if not judge(time, out, vdd, cross_time, pattern, period, delay, first).bad.any():
+            return first
+    return FIRST_BIT
+
+
+def figures(time, out, vdd, idd, iin, pattern, rate):
+    period = 1.0 / rate
+    count = len(pattern)
+    if count < FIRST_BIT:
+        raise PatternError(f"pattern has {count} bits, fewer than {FIRST_BIT}")
+    expected = np.array(pattern[FIRST_BIT - 1:], dtype=bool)
+    if expected.all() or not expected.any():
+        raise PatternError(f"pattern has no {'space' if expected.all() else 'mark'} from bit {FIRST_BIT} on")
+
+    cross_time, cross_rising = crossings(time, out - vdd / 2)
+    delay = latency(cross_time, cross_rising, pattern, period)
+    stop = count * period + delay
+
+    if time[0] > 0:
+        raise LinkError(f"data starts at {time[0]:.6g} s, after bit 1 begins")
+
+    # wrdata prints 9 significant digits, so a complete run can end a hair
+    # before its nominal stop time.
+    if time[-1] < stop - 1e-6 * period:
+        raise LinkError(f"data ends at {time[-1]:.6g} s, before N T + latency = {stop:.6g} s")
+
+    judged = judge(time, out, vdd, cross_time, pattern, period, delay, FIRST_BIT)
     return {
-        "bit_errors":      int(wrong.sum() + short.sum()),
+        "bit_errors":      int(judged.wrong.sum() + judged.short),
         "idd_ua":          window_mean(time, idd, (FIRST_BIT - 1) * period, count * period) * 1e6,
-        "vol_pct":         percent[~expected].max(),
-        "voh_pct":         percent[expected].min(),
-        "width_error_pct": max(width_errors),
-        "first_valid_bit": int(numbers[bad].max() + 1) if bad.any() else FIRST_BIT,
+        "vol_pct":         judged.percent[~judged.expected].max(),
+        "voh_pct":         judged.percent[judged.expected].min(),
+        "width_error_pct": max(judged.width_errors),
+        "first_valid_bit": first_valid_bit(time, out, vdd, cross_time, pattern, period, delay, judged),
         "latency_ns":      delay * 1e9,
         "iin_peak_ua":     window_peak(time, iin, (FIRST_BIT - 1) * period, count * period) * 1e6,
         "vdd_v":           window_mean(time, vdd, (FIRST_BIT - 1) * period, count * period),
