@@ -17,13 +17,33 @@ STEP_TIME = 100e-9
 
 
 @dataclass(frozen=True)
+class Integration:
+    step:   float
+    xmu:    float | None = None
+    chgtol: float | None = None
+    reltol: float | None = None
+    trtol:  float | None = None
+    method: str | None = None
+
+
+# ngspice's own tolerances, for a bench whose settings are not converged yet
+KIT_DEFAULTS = Integration(step=5e-9)
+
+# fine reference of every convergence test
+REFERENCE = Integration(step=1e-9, xmu=0.3, reltol=1e-4)
+
+# 240 kb/s on 13.56 MHz, converged at all five corners (reports/bench_times.md)
+LINK_240K = Integration(step=5e-9, xmu=0.3, chgtol=1e-12)
+
+
+@dataclass(frozen=True)
 class Link:
-    pattern: str
-    rate:    float
-    carrier: float = 13.56e6
-    mark:    float = 2.8
-    space:   float = 2.5
-    step:    float = 5e-9
+    pattern:     str
+    rate:        float
+    carrier:     float = 13.56e6
+    mark:        float = 2.8
+    space:       float = 2.5
+    integration: Integration = KIT_DEFAULTS
 
 
 # ------------------------------------------------------------------------------
@@ -31,8 +51,8 @@ class Link:
 # ------------------------------------------------------------------------------
 
 LINKS = {
-    "prbs240k":   Link("tests/fixtures/prbs64.txt", 240e3),
-    "idle_space": Link("tests/cases/idle_space.txt", 240e3),
+    "prbs240k":   Link("tests/fixtures/prbs64.txt", 240e3, integration=LINK_240K),
+    "idle_space": Link("tests/cases/idle_space.txt", 240e3, integration=LINK_240K),
 }
 
 
@@ -58,8 +78,13 @@ def width_edge(bits):
     return 3
 
 
-def render(name):
+def optional(value):
+    return None if value is None else f"{value:g}"
+
+
+def render(name, integration=None):
     link = LINKS[name]
+    integration = integration or link.integration
     bits = read_pattern(ROOT / link.pattern)
     period = 1 / link.rate
     template = jinja2.Environment(loader=jinja2.PackageLoader("tams"), keep_trailing_newline=True,
@@ -76,7 +101,12 @@ def render(name):
         space=f"{link.space:g}",
         step_ns=f"{STEP_TIME * 1e9:g}",
         amplitude=[(f"{time:.10g}", f"{value:g}") for time, value in amplitude(bits, period, link.mark, link.space)],
-        step=f"{link.step:g}",
+        step=f"{integration.step:g}",
+        xmu=optional(integration.xmu),
+        chgtol=optional(integration.chgtol),
+        reltol=optional(integration.reltol),
+        trtol=optional(integration.trtol),
+        method=integration.method,
         stop=f"{(len(bits) + 0.5) * period:.10g}",
         judged_from=f"{3 * period:.10g}",
         judged_to=f"{len(bits) * period:.10g}",

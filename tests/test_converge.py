@@ -1,0 +1,155 @@
+# ==============================================================================
+# test_converge.py   pass rule and decks of the convergence test
+# ==============================================================================
+
+from pathlib import Path
+
+import pytest
+
+from tams import bench
+from tams.converge import ConvergeError, compare, deck, main, parse_trial
+
+CASES = Path(__file__).parent / "cases" / "converge"
+
+REFERENCE = {
+    "bit_errors":      0,
+    "first_valid_bit": 2,
+    "idd_ua":          10.0,
+    "latency_ns":      200.0,
+    "iin_peak_ua":     100.0,
+    "vol_pct":         1.0,
+    "voh_pct":         99.0,
+    "width_error_pct": 2.0,
+}
+
+
+def moved(name, value):
+    return REFERENCE | {name: value}
+
+
+# ------------------------------------------------------------------------------
+# Pass rule
+# ------------------------------------------------------------------------------
+
+def test_equal_figures_pass():
+    assert compare(REFERENCE, dict(REFERENCE)) == []
+
+
+@pytest.mark.parametrize("name, inside, outside", [
+    ("idd_ua",          10.19,  10.21),
+    ("idd_ua",          9.81,   9.79),
+    ("latency_ns",      203.9,  204.1),
+    ("latency_ns",      196.1,  195.9),
+    ("iin_peak_ua",     104.9,  105.1),
+    ("iin_peak_ua",     95.1,   94.9),
+    ("vol_pct",         1.19,   1.21),
+    ("vol_pct",         0.81,   0.79),
+    ("voh_pct",         98.81,  98.79),
+    ("voh_pct",         99.19,  99.21),
+    ("width_error_pct", 2.49,   2.51),
+    ("width_error_pct", 1.51,   1.49),
+])
+def test_bounds_in_both_directions(name, inside, outside):
+    assert compare(REFERENCE, moved(name, inside)) == []
+    faults = compare(REFERENCE, moved(name, outside))
+    assert len(faults) == 1 and faults[0].startswith(name)
+
+
+@pytest.mark.parametrize("name", ["forward_bias_v", "device_voltage_v"])
+def test_stress_figures_within_10_mv(name):
+    reference = REFERENCE | {name: 3.0}
+    assert compare(reference, reference | {name: 3.0095}) == []
+    assert compare(reference, reference | {name: 2.9905}) == []
+    assert len(compare(reference, reference | {name: 3.0105})) == 1
+    assert len(compare(reference, reference | {name: 2.9895})) == 1
+
+
+def test_relative_bound_scales_with_the_reference_not_the_trial():
+    # 10.0 to 10.204 is 2.04 % of the reference; 10.204 to 10.0 is 2.0 % of the trial
+    assert len(compare(moved("idd_ua", 10.0), moved("idd_ua", 10.204))) == 1
+    assert compare(moved("idd_ua", 10.204), moved("idd_ua", 10.0)) == []
+
+
+@pytest.mark.parametrize("name", ["bit_errors", "first_valid_bit"])
+def test_counts_must_be_equal(name):
+    assert len(compare(REFERENCE, moved(name, REFERENCE[name] + 1))) == 1
+    assert len(compare(moved(name, REFERENCE[name] + 1), REFERENCE)) == 1
+
+
+def test_figure_missing_from_one_run_fails():
+    shorter = {name: value for name, value in REFERENCE.items() if name != "latency_ns"}
+    assert compare(REFERENCE, shorter) == ["latency_ns printed by only one of the two runs"]
+    assert compare(shorter, REFERENCE) == ["latency_ns printed by only one of the two runs"]
+
+
+def test_figure_without_rule_is_an_error():
+    with pytest.raises(ConvergeError, match="no convergence rule for figure fom"):
+        compare(REFERENCE | {"fom": 1.0}, REFERENCE | {"fom": 1.0})
+
+
+def test_zero_reference_of_relative_figure_is_an_error():
+    with pytest.raises(ConvergeError, match="idd_ua is 0 in the reference"):
+        compare(moved("idd_ua", 0.0), moved("idd_ua", 0.0))
+
+
+# ------------------------------------------------------------------------------
+# Decks and settings
+# ------------------------------------------------------------------------------
+
+def test_deck_takes_the_run_section_of_the_trial():
+    text = deck(CASES / "typ", "prbs240k", bench.Integration(step=7.5e-9, chgtol=1e-13))
+    lines = text.splitlines()
+
+    assert lines[0].startswith("* run at tt")
+    assert f".include {(CASES / 'typ' / 'cells.spice').resolve()}" in lines
+    assert ".option chgtol=1e-13" in lines
+    assert not any(line.startswith(".option xmu") for line in lines)
+    assert [line for line in lines if line.startswith(".tran")] == [".tran 7.5e-09 0.00026875"]
+    assert lines[lines.index("run") + 1] == "rusage all"
+    assert lines[-2:] == [".param vdd=3.3", ".end"]
+
+
+def test_reference_deck():
+    lines = deck(CASES / "typ", "prbs240k", bench.REFERENCE).splitlines()
+
+    assert ".option reltol=0.0001" in lines
+    assert ".option xmu=0.3" in lines
+    assert not any(line.startswith(".option chgtol") for line in lines)
+    assert [line for line in lines if line.startswith(".tran")] == [".tran 1e-09 0.00026875"]
+
+
+def test_deck_without_run_section_fails():
+    with pytest.raises(ConvergeError, match="no run section"):
+        deck(CASES / "norun", "prbs240k", bench.REFERENCE)
+
+
+def test_missing_deck_fails():
+    with pytest.raises(ConvergeError, match="no signoff deck"):
+        deck(CASES / "absent", "prbs240k", bench.REFERENCE)
+
+
+def test_trial_settings():
+    assert parse_trial("step=7.5e-9,xmu=0.3,chgtol=1e-12") == bench.Integration(step=7.5e-9, xmu=0.3, chgtol=1e-12)
+    assert parse_trial("step=5e-9,method=gear") == bench.Integration(step=5e-9, method="gear")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("xmu=0.3",            "a trial needs step="),
+    ("step=5n",            "is not a number"),
+    ("step=5e-9,gmin=1e-12", "is not step, xmu, chgtol, reltol or trtol"),
+    ("step=5e-9,chgtol",   "is not step, xmu, chgtol, reltol or trtol"),
+    ("step=5e-9,method=euler", "is not step, xmu, chgtol, reltol or trtol"),
+])
+def test_garbled_trial_fails(text, message):
+    with pytest.raises(ConvergeError, match=message):
+        parse_trial(text)
+
+
+def test_unknown_bench_fails(capsys):
+    assert main(["nokit", "--runs", str(CASES)]) == 1
+    assert "no bench 'nokit'" in capsys.readouterr().err
+
+
+def test_missing_runs_fail(tmp_path, capsys):
+    assert main(["prbs240k", "--runs", str(tmp_path), "--corners", "typ", "--out", str(tmp_path / "out")]) == 1
+    assert "no signoff deck" in capsys.readouterr().err
