@@ -18,10 +18,24 @@ CELLS    := askdemod_driver askdemod_shaper askdemod_rectifier askdemod
 all: signoff
 
 # ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+
+# The stamp is remade whenever pyproject.toml is newer, so a changed dependency
+# list reinstalls the package.
+VENV := .venv/installed
+
+$(VENV): pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install -q --upgrade pip
+	.venv/bin/pip install -q -e ".[test]"
+	touch $@
+
+# ------------------------------------------------------------------------------
 # Netlists
 # ------------------------------------------------------------------------------
 
-netlists:
+netlists: $(VENV)
 	python3 -m tams.sizes $(DESIGN)/sizes.toml --xschem $(DESIGN)/xschem
 	mkdir -p build/spice $(HOME)/.xschem
 	for cell in $(CELLS); do \
@@ -36,7 +50,7 @@ netlists:
 # Layout
 # ------------------------------------------------------------------------------
 
-layout:
+layout: $(VENV)
 	mkdir -p build/layout build/gds build/mag
 	python3 -m tams.sizes $(DESIGN)/sizes.toml --tcl build/layout/sizes.tcl
 	for cell in $(CELLS); do \
@@ -53,7 +67,7 @@ layout:
 signoff: netlists layout
 	signoff run signoff/askdemod.toml
 
-lvs-klayout:
+lvs-klayout: $(VENV)
 	python3 -m tams.lvs_klayout --deck $(KIT)/libs.tech/klayout/tech/lvs/run_lvs.py \
 	  --gds build/gds --spice build/spice --out build/lvs-klayout $(CELLS)
 

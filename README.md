@@ -6,7 +6,7 @@ tams sizes, draws and signs off small analog blocks on IHP SG13G2, with the draw
 
 The project needs batch ngspice 45, xschem 3.4, Magic 8.3, netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), Python 3.11 and the sign-off command `signoff`. `signoff` is the project's sign-off: a design is signed off only where the last line that `signoff run` prints is SIGNOFF PASS.
 
-Two commands are used, from the root of a clone whose `.venv` holds the package (`python3 -m venv .venv && .venv/bin/pip install -e ".[test]"`, as `.ci/run` does):
+Two commands are used, from the root of a clone. Either one first creates the virtual environment `.venv` and installs the package into it, whenever `.venv` is missing or older than pyproject.toml, so nothing else needs to be set up:
 
 | Command | What it does |
 |---|---|
