@@ -103,3 +103,52 @@ and with prbs240k on the schematic, and none was adopted.
    * - M9 gate on OUT, M9 0.3/2, M10 0.3/10
      - the space is never read at ff, 3.3 V, 125 °C
      - not run
+
+3 Findings of the bench repair
+==============================
+
+The findings R12 to R16 of the plan's review of the bench repair are listed
+below with the test or run that keeps each fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - No.
+     - Finding
+     - State
+     - Test or run
+   * - R12
+     - An unclipped first valid bit fails a good cell, because the power-up
+       edge of the opening run counts against every bit of that run.
+     - Built. tams.link reports the smallest k from 1 to 4 for which the
+       judgement with its span and pulse clipping moved to bit k finds no
+       error, and keeps the rule of R5 above 4.
+     - tests/test_link.py: right_from_bit2 (prints 2), opening_rise (seven
+       opening marks with OUT rising at 1.5 us, prints 2), wrong_at_bit4
+       (prints 5), and the earlier cases with their new values.
+   * - R13
+     - The 2-core target was set on the runs of the day, not on the unit.
+     - Built. The unit is one prbs240k run at its slowest corner, measured
+       with the 2-core wall time of .ci/run, and the whole budget table is
+       projected from it.
+     - reports/bench_times.md, sections 3 and 4.
+   * - R14
+     - A common 2 % bound is the wrong convergence yardstick.
+     - Built. Counts must be equal, idd_ua and latency_ns within 2 %,
+       iin_peak_ua within 5 %, vol_pct and voh_pct within 0.2 % of VDD,
+       width_error_pct within 0.5 % of a bit, and the stress figures within
+       10 mV.
+     - tams.converge (RULE), tests/test_converge.py, and the convergence
+       table in reports/bench_times.md, section 2.
+   * - R15
+     - The Verilog comparison could not catch a wrong latency.
+     - Not built yet: the behavioural Verilog model comes with the views.
+     - None yet.
+   * - R16
+     - One bench's integration settings went into every deck.
+     - Built. Each bench in tams.bench carries its own settings, converged
+       against its own 1 ns, reltol 1e-4 reference; a bench not converged
+       yet keeps ngspice's own tolerances.
+     - ``python3 -m tams.converge prbs240k``, whose table is in
+       reports/bench_times.md, section 2.
