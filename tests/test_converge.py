@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from tams import bench
-from tams.converge import ConvergeError, compare, deck, main, parse_trial
+from tams.converge import ConvergeError, compare, deck, main, parse_trial, simulate
 
 CASES = Path(__file__).parent / "cases" / "converge"
 
@@ -153,3 +153,25 @@ def test_unknown_bench_fails(capsys):
 def test_missing_runs_fail(tmp_path, capsys):
     assert main(["prbs240k", "--runs", str(tmp_path), "--corners", "typ", "--out", str(tmp_path / "out")]) == 1
     assert "no signoff deck" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Runs that must fail
+# ------------------------------------------------------------------------------
+
+def test_run_past_its_time_out_fails(tmp_path):
+    text = "* waits\n.control\nshell sleep 20\n.endc\n.end\n"
+    with pytest.raises(ConvergeError, match="did not finish in 0.02 minutes"):
+        simulate(tmp_path, text, 0.02)
+
+
+def test_run_with_an_error_fails(tmp_path):
+    text = "* broken\nX1 a 0 nokit\n.tran 1n 10n\n.control\nrun\n.endc\n.end\n"
+    with pytest.raises(ConvergeError, match="ngspice failed"):
+        simulate(tmp_path, text, 1)
+
+
+def test_run_without_time_point_counts_fails(tmp_path):
+    text = "* quiet\nV1 a 0 1\nR1 a 0 1k\n.tran 1n 10n\n.control\nrun\n.endc\n.end\n"
+    with pytest.raises(ConvergeError, match="no 'Accepted timepoints' line"):
+        simulate(tmp_path, text, 1)

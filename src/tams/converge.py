@@ -96,6 +96,7 @@ def simulate(folder, text, minutes):
     """Run one deck in its own folder; return ngspice's CPU time, accepted and rejected time points."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(text)
+    (folder / "link.txt").unlink(missing_ok=True)
     shutil.copy(KIT_INIT, folder / ".spiceinit")
     environment = os.environ | {"PDK": "ihp-sg13g2"}
     with open(folder / "run.log", "w") as log:
