@@ -101,7 +101,7 @@ def test_deck_takes_the_run_section_of_the_trial():
     lines = text.splitlines()
 
     assert lines[0].startswith("* run at tt")
-    assert f".include {(CASES / 'typ' / 'cells.spice').resolve()}" in lines
+    assert ".include cells.spice" in lines
     assert ".option chgtol=1e-13" in lines
     assert not any(line.startswith(".option xmu") for line in lines)
     assert [line for line in lines if line.startswith(".tran")] == [".tran 7.5e-09 0.00026875"]
@@ -148,6 +148,11 @@ def test_garbled_trial_fails(text, message):
 def test_unknown_bench_fails(capsys):
     assert main(["nokit", "--runs", str(CASES)]) == 1
     assert "no bench 'nokit'" in capsys.readouterr().err
+
+
+def test_missing_netlist_fails(tmp_path, capsys):
+    assert main(["prbs240k", "--runs", str(CASES), "--corners", "typ", "--out", str(tmp_path)]) == 1
+    assert "no extracted netlist cells.spice" in capsys.readouterr().err
 
 
 def test_missing_runs_fail(tmp_path, capsys):

@@ -87,9 +87,7 @@ def deck(source, name, integration):
         raise ConvergeError(f"{source / 'run.sp'}: no run section from '.option klu' to '.endc'") from None
     body = rendered[new_begin:new_end]
     body.insert(body.index("run") + 1, "rusage all")
-    head = [f".include {source.resolve() / 'cells.spice'}" if line == ".include cells.spice" else line
-            for line in lines[:begin]]
-    return "\n".join(head + body + lines[end:]) + "\n"
+    return "\n".join(lines[:begin] + body + lines[end:]) + "\n"
 
 
 def simulate(folder, text, minutes):
@@ -126,19 +124,26 @@ def simulate(folder, text, minutes):
 def measure(source, folder, name, integration, minutes):
     """Counts and link figures of one corner's deck at integration.
 
-    A folder that already holds the same deck and its result is not run again,
-    so that one reference serves several trials.
+    A folder that already holds the same deck and netlist and their result is
+    not run again, so that one reference serves several trials.
     """
     link_bench = bench.LINKS[name]
     text = deck(source, name, integration)
+    try:
+        cells = (source / "cells.spice").read_text()
+    except OSError as error:
+        raise ConvergeError(f"{source}: no extracted netlist cells.spice ({error.strerror})") from None
     kept = folder / "result.json"
-    if kept.exists() and (folder / "run.sp").read_text() == text:
+    if (kept.exists() and (folder / "run.sp").read_text() == text
+            and (folder / "cells.spice").read_text() == cells):
         try:
             counts, figures = json.loads(kept.read_text())
             return counts, figures
         except ValueError:
             pass
     kept.unlink(missing_ok=True)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(cells)
     counts = simulate(folder, text, minutes)
     try:
         time, out, vdd, idd, iin = link.read_data(folder / "link.txt")
