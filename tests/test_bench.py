@@ -6,13 +6,14 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from tams import bench, link
-from tams.prbs import read_pattern
+from tams import bench, link, stress
+from tams.prbs import PatternError, read_pattern
 
 ROOT    = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "spice" / "askdemod.spice"
@@ -49,29 +50,43 @@ def test_unknown_bench_fails(capsys):
 # Post script against .meas in the same run
 # ------------------------------------------------------------------------------
 
-def run_deck(name, folder, section="mos_tt", temperature=None):
-    """Run a bench deck on the xschem netlist in folder, at a process section and temperature."""
+def run_deck(name, folder, section="mos_tt", temperature=None, measures=()):
+    """Run a bench deck on the xschem netlist in folder, at a process section and temperature.
+
+    measures are extra control lines, placed after the deck's own.
+    """
     if not NETLIST.exists():
         pytest.fail(f"{NETLIST} is missing: run make netlists first")
     deck = (ROOT / f"designs/askdemod/benches/{name}.sp").read_text()
     deck = re.sub(r"(?m)^\.include .*askdemod\.spice$", f".include {NETLIST}", deck)
+    deck = deck.replace(".endc", "\n".join([*measures, ".endc"]))
     corner = f".lib cornerMOShv.lib {section}" + (f"\n.temp {temperature}" if temperature is not None else "")
     (folder / f"{name}.sp").write_text(deck.replace(".lib cornerMOShv.lib mos_tt", corner))
     shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    environment = os.environ | {"PDK": "ihp-sg13g2", "PDK_ROOT": str(KIT.parent)}
+    # The deck's shell command runs python3, which must be the one running these tests.
+    path = f"{Path(sys.executable).parent}{os.pathsep}{os.environ.get('PATH', '')}"
+    environment = os.environ | {"PDK": "ihp-sg13g2", "PDK_ROOT": str(KIT.parent), "PATH": path}
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
                           capture_output=True, text=True, timeout=900)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    assert not re.search(r"(?m)^\s*Error", done.stdout + done.stderr), done.stdout[-2000:] + done.stderr[-2000:]
     return done
+
+
+# |VGS| of the rectifier's input device M1 (gate on IN, source on rect), after
+# the supply ramp, measured by ngspice itself
+M1_VGS = ("let m1_vgs = abs(v(in) - v(xdut.xrectifier.rect))",
+          "meas tran m1_vgs_meas max m1_vgs from=1u")
+MEASURES = ("idd_meas", "width_meas", "m1_vgs_meas")
 
 
 @pytest.fixture(scope="module")
 def typical_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("prbs240k")
-    done = run_deck("prbs240k", folder)
+    done = run_deck("prbs240k", folder, measures=M1_VGS)
     measured = {name: float(value) for name, value in
-                re.findall(r"(?m)^(idd_meas|width_meas)\s*=\s*(\S+)", done.stdout)}
-    assert set(measured) == {"idd_meas", "width_meas"}, done.stdout[-2000:]
+                re.findall(rf"(?m)^({'|'.join(MEASURES)})\s*=\s*(\S+)", done.stdout)}
+    assert set(measured) == set(MEASURES), done.stdout[-2000:]
     return folder, measured
 
 
@@ -83,13 +98,35 @@ def test_mean_current_matches_meas(typical_run):
 
 
 def test_pulse_width_matches_meas(typical_run):
-    # The deck measures the third high pulse of OUT (bits 20 and 21) at vdd/2.
+    # The deck measures the pulse of the first mark run after bit 4, bit 14 alone.
     folder, measured = typical_run
+    first, last = bench.width_bits(read_pattern(ROOT / "tests/fixtures/prbs64.txt"))
+    assert (first, last) == (14, 14)
     time, out, vdd, idd, iin = link.read_data(folder / "link.txt")
     cross_time, rising = link.crossings(time, out - 1.65)
-    width = cross_time[~rising][2] - cross_time[rising][2]
-    assert width == pytest.approx(measured["width_meas"], rel=1e-2)
-    assert width == pytest.approx(2 / 240e3, abs=0.25 / 240e3)
+    begin = (first - 1.5) / 240e3
+    rise = cross_time[rising & (cross_time > begin)][0]
+    fall = cross_time[~rising & (cross_time > begin)][0]
+    assert fall - rise == pytest.approx(measured["width_meas"], rel=1e-2)
+    assert fall - rise == pytest.approx(1 / 240e3, abs=0.25 / 240e3)
+
+
+def test_input_device_voltage_matches_meas(typical_run):
+    folder, measured = typical_run
+    devices = stress.read_devices(folder / "stress_devices.txt")
+    junctions, voltages = stress.items(devices, stress.read_raw(folder / "stress.raw"), bench.RAMP_TIME)
+    found = [item.value for item in voltages
+             if item.device == "n.xdut.xrectifier.xm1.nsg13_hv_pmos" and item.what == "|VGS|"]
+    assert len(found) == 1
+    assert found[0] == pytest.approx(measured["m1_vgs_meas"], abs=1e-3)
+    assert 2.0 < found[0] < 3.3
+
+
+def test_width_run_after_bit_4():
+    assert bench.width_bits([1, 1, 1, 1, 0, 1, 1, 0]) == (6, 7)
+    assert bench.width_bits([0, 0, 0, 0, 0, 0, 1, 0]) == (7, 7)
+    with pytest.raises(PatternError):
+        bench.width_bits([1, 1, 1, 1, 1, 0, 0, 1])
 
 
 # ------------------------------------------------------------------------------

@@ -6,8 +6,9 @@ from pathlib import Path
 
 import pytest
 
+import rawfile
 from tams import bench
-from tams.converge import ConvergeError, compare, deck, main, parse_trial, simulate
+from tams.converge import ConvergeError, compare, deck, main, parse_trial, row, run_figures, simulate
 
 CASES = Path(__file__).parent / "cases" / "converge"
 
@@ -180,3 +181,55 @@ def test_run_without_time_point_counts_fails(tmp_path):
     text = "* quiet\nV1 a 0 1\nR1 a 0 1k\n.tran 1n 10n\n.control\nrun\n.endc\n.end\n"
     with pytest.raises(ConvergeError, match="no 'Accepted timepoints' line"):
         simulate(tmp_path, text, 1)
+
+
+# ------------------------------------------------------------------------------
+# Figures of one run
+# ------------------------------------------------------------------------------
+
+LINK_CASES = Path(__file__).parent / "cases" / "link"
+STRESS_CASE = Path(__file__).parent / "cases" / "stress" / "devices.txt"
+
+
+@pytest.fixture
+def case_benches(monkeypatch):
+    """The link case clean as a bench, once with and once without stress figures."""
+    clean = bench.Link(str(LINK_CASES / "clean.bits"), 250e3)
+    monkeypatch.setitem(bench.LINKS, "clean", clean)
+    monkeypatch.setitem(bench.LINKS, "clean_stress", bench.Link(clean.pattern, clean.rate, stress=True))
+
+
+def stress_run(folder):
+    (folder / "link.txt").write_text((LINK_CASES / "clean.txt").read_text())
+    (folder / "stress_devices.txt").write_text(STRESS_CASE.read_text())
+    time = [0.0, 1e-6, 2e-6]
+    levels = {"nd": 1.0, "ng": 2.9, "ns": 0.0, "nb": 0.0, "pd": 2.0, "pg": 2.0, "ps": 3.3, "pb": 3.25}
+    rawfile.write_raw(folder / "stress.raw", time, {node: [level] * 3 for node, level in levels.items()})
+
+
+def test_run_figures_with_stress(tmp_path, case_benches):
+    stress_run(tmp_path)
+    figures = run_figures(tmp_path, "clean_stress")
+    assert figures["bit_errors"] == 0
+    assert figures["forward_bias_v"] == pytest.approx(0.05)
+    assert figures["device_voltage_v"] == pytest.approx(2.9)
+    assert "vdd_v" not in figures
+
+
+def test_run_figures_without_stress(tmp_path, case_benches):
+    (tmp_path / "link.txt").write_text((LINK_CASES / "clean.txt").read_text())
+    figures = run_figures(tmp_path, "clean")
+    assert "device_voltage_v" not in figures and "forward_bias_v" not in figures
+
+
+def test_run_figures_without_stress_data_fail(tmp_path, case_benches):
+    stress_run(tmp_path)
+    (tmp_path / "stress.raw").unlink()
+    with pytest.raises(ConvergeError, match="no such raw file"):
+        run_figures(tmp_path, "clean_stress")
+
+
+def test_table_row_of_a_bench_without_stress():
+    line = row("typ", "bench", {"cpu_s": 7.5, "points": 100, "rejected": 0}, REFERENCE)
+    assert line.startswith("| typ | bench | 7.5 | 100 | 0 | 0 | 2 | 10 |")
+    assert line.endswith("| 2 | - | - |")

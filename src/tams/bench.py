@@ -9,11 +9,13 @@ from pathlib import Path
 
 import jinja2
 
+from tams.link import FIRST_BIT
 from tams.prbs import PatternError, read_pattern
 
 ROOT      = Path(__file__).resolve().parents[2]
 BENCHES   = ROOT / "designs" / "askdemod" / "benches"
 STEP_TIME = 100e-9
+RAMP_TIME = 1e-6
 
 
 @dataclass(frozen=True)
@@ -33,7 +35,15 @@ KIT_DEFAULTS = Integration(step=5e-9)
 REFERENCE = Integration(step=1e-9, xmu=0.3, reltol=1e-4)
 
 # 240 kb/s on 13.56 MHz, converged at all five corners (reports/bench_times.md)
-LINK_240K = Integration(step=5e-9, xmu=0.3, chgtol=1e-12)
+LINK_240K = Integration(step=5e-9, xmu=0.3, chgtol=5e-13, trtol=1)
+
+# idle_space reads a slow leak of bias over 60 spaces. At LINK_240K it missed the
+# false mark that the reference shows at ff, 3.3 V, 125 C; these settings agree.
+IDLE_240K = Integration(step=5e-9, xmu=0.3, chgtol=1e-12)
+
+# The 16-bit start-up benches judge their latency on a few edges, which needs
+# the kit's charge tolerance; they converged at all five corners so.
+START_240K = Integration(step=5e-9, xmu=0.3)
 
 
 @dataclass(frozen=True)
@@ -44,6 +54,7 @@ class Link:
     mark:        float = 2.8
     space:       float = 2.5
     integration: Integration = KIT_DEFAULTS
+    stress:      bool = False
 
 
 # ------------------------------------------------------------------------------
@@ -51,8 +62,10 @@ class Link:
 # ------------------------------------------------------------------------------
 
 LINKS = {
-    "prbs240k":   Link("tests/fixtures/prbs64.txt", 240e3, integration=LINK_240K),
-    "idle_space": Link("tests/cases/idle_space.txt", 240e3, integration=LINK_240K),
+    "prbs240k":    Link("tests/fixtures/prbs64.txt", 240e3, integration=LINK_240K, stress=True),
+    "start_space": Link("tests/fixtures/start_space.txt", 240e3, integration=START_240K),
+    "start_mark3": Link("tests/fixtures/start_mark3.txt", 240e3, integration=START_240K),
+    "idle_space":  Link("tests/cases/idle_space.txt", 240e3, integration=IDLE_240K),
 }
 
 
@@ -66,16 +79,22 @@ def amplitude(bits, period, mark, space):
     return points
 
 
-def width_edge(bits):
-    """Rise count of OUT for the second mark run that starts after bit 1.
+def width_bits(bits):
+    """(first, last) bit of the first closed mark run that starts after FIRST_BIT.
 
-    OUT's first rise comes with the supply, so the count holds only for a
-    pattern that opens with a mark.
+    The deck's cross-check measures that run's OUT pulse. Its rise and fall are
+    sought from half a bit before the run, so the supply ramp and the opening
+    bits never count, whatever OUT did at power-up.
     """
-    starts = [index for index in range(1, len(bits)) if bits[index] and not bits[index - 1]]
-    if not bits[0] or len(starts) < 2:
-        raise PatternError("the width cross-check needs a pattern that opens with a mark and has two more mark runs")
-    return 3
+    for first in range(FIRST_BIT + 1, len(bits)):
+        if bits[first - 1] and not bits[first - 2]:
+            last = first
+            while last < len(bits) and bits[last]:
+                last += 1
+            if last < len(bits):
+                return first, last
+    raise PatternError(f"the width cross-check needs a mark run that starts after bit {FIRST_BIT} "
+                       "and ends before the last bit")
 
 
 def optional(value):
@@ -100,6 +119,7 @@ def render(name, integration=None):
         mark=f"{link.mark:g}",
         space=f"{link.space:g}",
         step_ns=f"{STEP_TIME * 1e9:g}",
+        ramp=f"{RAMP_TIME * 1e6:g}u",
         amplitude=[(f"{time:.10g}", f"{value:g}") for time, value in amplitude(bits, period, link.mark, link.space)],
         step=f"{integration.step:g}",
         xmu=optional(integration.xmu),
@@ -110,7 +130,8 @@ def render(name, integration=None):
         stop=f"{(len(bits) + 0.5) * period:.10g}",
         judged_from=f"{3 * period:.10g}",
         judged_to=f"{len(bits) * period:.10g}",
-        width_edge=width_edge(bits),
+        width_from=f"{(width_bits(bits)[0] - 1.5) * period:.10g}",
+        stress=link.stress,
     )
 
 

@@ -13,7 +13,7 @@ import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from tams import bench, link
+from tams import bench, link, stress
 from tams.prbs import PatternError, read_pattern
 
 KIT_INIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
@@ -94,7 +94,8 @@ def simulate(folder, text, minutes):
     """Run one deck in its own folder; return ngspice's CPU time, accepted and rejected time points."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(text)
-    (folder / "link.txt").unlink(missing_ok=True)
+    for stale in ("link.txt", "stress_devices.txt", "stress_saves.cir", "stress.raw"):
+        (folder / stale).unlink(missing_ok=True)
     shutil.copy(KIT_INIT, folder / ".spiceinit")
     environment = os.environ | {"PDK": "ihp-sg13g2"}
     with open(folder / "run.log", "w") as log:
@@ -127,7 +128,6 @@ def measure(source, folder, name, integration, minutes):
     A folder that already holds the same deck and netlist and their result is
     not run again, so that one reference serves several trials.
     """
-    link_bench = bench.LINKS[name]
     text = deck(source, name, integration)
     try:
         cells = (source / "cells.spice").read_text()
@@ -145,14 +145,25 @@ def measure(source, folder, name, integration, minutes):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(cells)
     counts = simulate(folder, text, minutes)
+    figures = run_figures(folder, name)
+    kept.write_text(json.dumps([counts, figures]))
+    return counts, figures
+
+
+def run_figures(folder, name):
+    """Link figures of what one run wrote in folder, and the stress figures where the bench prints them."""
+    link_bench = bench.LINKS[name]
     try:
         time, out, vdd, idd, iin = link.read_data(folder / "link.txt")
         figures = link.figures(time, out, vdd, idd, iin, read_pattern(bench.ROOT / link_bench.pattern), link_bench.rate)
-    except (link.LinkError, PatternError) as error:
+        if link_bench.stress:
+            junction, voltage = stress.extremes(stress.read_devices(folder / "stress_devices.txt"),
+                                                stress.read_raw(folder / "stress.raw"), bench.RAMP_TIME)
+            figures |= {"forward_bias_v": junction.value, "device_voltage_v": voltage.value}
+    except (link.LinkError, PatternError, stress.StressError) as error:
         raise ConvergeError(f"{folder}: {error}") from None
     figures.pop("vdd_v")
-    kept.write_text(json.dumps([counts, figures]))
-    return counts, figures
+    return figures
 
 
 # ------------------------------------------------------------------------------
@@ -184,12 +195,13 @@ def trial_label(integration):
 
 
 COLUMNS = ("cpu_s", "points", "rejected", "bit_errors", "first_valid_bit", "idd_ua", "latency_ns",
-           "iin_peak_ua", "vol_pct", "voh_pct", "width_error_pct")
+           "iin_peak_ua", "vol_pct", "voh_pct", "width_error_pct", "forward_bias_v", "device_voltage_v")
 
 
 def row(corner, label, counts, figures):
     values = counts | figures
-    cells = [f"{values[name]:.4g}" if isinstance(values[name], float) else str(values[name]) for name in COLUMNS]
+    cells = [f"{values[name]:.4g}" if isinstance(values.get(name), float) else str(values.get(name, "-"))
+             for name in COLUMNS]
     return f"| {corner} | {label} | " + " | ".join(cells) + " |"
 
 
