@@ -152,3 +152,237 @@ below with the test or run that keeps each fixed.
        yet keeps ngspice's own tolerances.
      - ``python3 -m tams.converge prbs240k``, whose table is in
        reports/bench_times.md, section 2.
+
+4 Start-up and device stress
+============================
+
+4.1 Start-up from spaces
+------------------------
+
+start_mark3 is read correctly from bit 1 or 2 at every corner. start_space
+fails at every corner with three bit errors and a first valid bit of 8. With
+spaces only, bias settles on the space envelope as if it were a mark (0.885 V
+to 0.90 V against 1.02 V to 1.06 V after a mark), so OUT reads bits 1 to 6 as
+marks. The first mark at bit 7 sets bias right, and every later bit is read
+correctly.
+
+A constant carrier of 2.5 V peak cannot be told from one of 2.8 V peak without
+an absolute reference, so only a preset of bias at power-up can pass both
+start_space and the opening marks of prbs64 and start_mark3. The attempts
+below were run on the xschem netlist with the start_space and start_mark3
+decks, and with the first 16 bits of prbs64 (seven marks first). The preset
+sources are ideal elements of the study decks, not part of the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Preset of bias
+     - Result (bit errors and first valid bit)
+   * - Initial charge only, 0.95 V to 1.2 V on M11 at t = 0
+     - During the supply ramp the drain of M5 is forward biased into its
+       well (env is still low), and bias falls to between 0.81 V and 0.94 V
+       within 0.2 us. start_space still fails at ss_hot and fs_hot for
+       every preset.
+   * - Ideal source through 1 kOhm, held until 3 us, swept from 0.90 V to
+       1.20 V
+     - start_space passes from 0.95 V up at typ, ss_hot and ff_cold, from
+       0.90 V at sf_cold and from 0.975 V at fs_hot. Every pattern fails
+       above 1.05 V at typ, 1.075 V at ss_hot, 1.025 V at ff_cold and
+       sf_cold, and 1.10 V at fs_hot, where marks read as spaces and the loop
+       never recovers, because bias is only corrected while OUT is high. The
+       window common to all corners is 0.975 V to 1.025 V.
+   * - The rectifier's own reference nb (0.99 V to 1.14 V over the corners),
+       copied by an ideal buffer and held until 3 us
+     - start_space fails at ff_cold, sf_cold and fs_hot, and start_mark3 at
+       ff_cold and sf_cold. At typ the latency of start_space grew to 2.4 us,
+       so the run ended before its last decision and could not be judged.
+       Only ss_hot passes both.
+
+A supply-ratio preset cannot serve either: the window needs between 0.296 and
+0.311 of VDD at the 3.3 V corners and between 0.317 and 0.342 at the 3.0 V
+corners. The common window of 50 mV is narrower than the spread of any
+reference that this all-MOS cell can hold over the five corners, so
+start_space_errors and start_space_first_valid_bit stay open with their
+figures.
+
+4.2 Device stress
+-----------------
+
+tams.stress reads the devices that ngspice simulated from its expanded
+listing and judges every MOS device after the supply ramp. The figures of
+prbs240k on the extracted netlist, from ``signoff sim signoff/askdemod.toml
+prbs240k --samples 0`` at the converged settings of the bench, are given in
+the following table, beside those of the 1 ns reference run by tams.converge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - forward_bias_v
+     - device_voltage_v
+     - device_voltage_v, reference
+   * - typ
+     - 0.045
+     - 3.334
+     - 3.341
+   * - ss_hot
+     - 0.034
+     - 3.029
+     - 3.034
+   * - ff_cold
+     - 0.056
+     - 3.341
+     - 3.348
+   * - sf_cold
+     - 0.063
+     - 3.063
+     - 3.070
+   * - fs_hot
+     - 0.036
+     - 3.331
+     - 3.338
+
+junction_forward_bias is met at every corner. device_voltage is missed at the
+three corners whose supply is 3.3 V, the rating of the sg13_hv devices, so
+every device across the rails sits at the limit and any excursion past a rail
+exceeds it. The devices on IN stay at 3.08 V or less (``|VGB|`` of M1, gate on IN
+and well on rect). The excursions are the following.
+
+- The Schmitt inverter's nodes n1 and drv are held by weak devices and are
+  kicked past the rails through the gate-drain capacitance of MN1, MN2, MP1
+  and MP2 when shaper switches: n1 falls to -88 mV and drv rises to 58 mV
+  above VDD in the 1 ns reference on the xschem netlist at ff_cold, which
+  gives 3.39 V across MNF and 3.36 V from drv to VSS.
+- OUT bumps about 1 mV past a rail at each edge of drv.
+- The rectifier's bias device M12 has its gate on VSS and its well on VDD.
+  On the extracted netlist the VSS wire at its gate bounces by 1 mV, which
+  gives 3.301 V.
+
+The driver was changed in copies of the xschem netlist and run on the 1 ns
+reference deck at the five corners (rails_f at typ and ff_cold only). The
+attempts are given in the following table, with device_voltage_v in the order
+typ, ss_hot, ff_cold, sf_cold, fs_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 35 25
+
+   * - Change to the driver
+     - device_voltage_v
+     - Link
+   * - None
+     - 3.362, 3.044, 3.388, 3.135, 3.345
+     - clean, 3.7 uA to 6.4 uA
+   * - Stronger hold of n1: MN2 0.5/0.6, MN1 2/0.6, MNF 0.3/1
+     - 3.352, 3.042, 3.376, 3.124, 3.344
+     - clean
+   * - Inner rails vddi (about 0.13 V below VDD) and vssi (about 0.15 V above
+       VSS) from three devices; MP1 and MP3 on vddi, MN1 and MN3 on vssi
+     - 3.308, 3.000, 3.344, 3.099, 3.300
+     - clean, idd doubled
+   * - As above, with MNF's drain on vddi and an NMOS capacitor on n1
+     - 3.300 at every 3.3 V corner
+     - clean; on the 5 ns deck vddi collapses when OUT charges and
+       ff_cold reads 5.24 V
+   * - As above, with a weak output inverter (MP3 0.3/6, MN3 0.3/15)
+     - 3.300, 3.000, 3.300, 3.047, 3.300, also at ss_hot and sf_cold at
+       3.3 V and on the 5 ns deck
+     - clean; idd 4.8 uA to 12.1 uA, VOL and VOH 4 % to 6 % inside the rails,
+       latency up to 413 ns
+
+The last change meets the row on the xschem netlist, but only at the limit:
+3.300 V is M12 and the three rail devices, each with its gate on one supply
+and its source on the other, and the gates of MP1 and MP2 keep only 4 mV to
+their wells when shaper bottoms out at sf_cold at 3.3 V. It was not drawn, so
+it has not been run on the extracted netlist, where the 1 mV supply bounce
+seen at M12 would exceed the limit again unless those gates move to the
+inner rails. device_voltage stays open until the redrawn driver is signed
+off.
+
+5 Findings of the plan's review
+===============================
+
+The findings R1 to R11 of the review of the plan are listed below, one row
+each, with the test or run that keeps each fixed and whether it exists yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 20 48
+
+   * - No.
+     - Finding
+     - State
+     - Test or run
+   * - R1
+     - The device tables had no temperature axis.
+     - Not built yet: the device tables come with tams lut.
+     - None yet. Planned: an off-grid table point at ss_hot against a direct
+       simulation, the sizer's corner list against the locked table, and an
+       out-of-grid lookup that must fail.
+   * - R2
+     - The negative half-wave on IN could overstress devices and forward-bias
+       junctions unseen.
+     - Built. prbs240k prints forward_bias_v and device_voltage_v from
+       tams.stress at every corner. junction_forward_bias is met;
+       device_voltage is open (section 4.2).
+     - tests/test_stress.py (values just past and just under 0.3 V and
+       3.3 V, the largest of two in both orders, a node not saved, a garbled
+       listing, a damaged raw file), and
+       tests/test_bench.py::test_input_device_voltage_matches_meas (``|VGS|`` of
+       M1 measured by ngspice in the same run).
+   * - R3
+     - The corners ran above the 3.3 V rating of the sg13_hv devices.
+     - Built. The 3.3 V corners run at 3.3 V.
+     - The device_voltage row at every corner, open (section 4.2).
+   * - R4
+     - The start-up row was met by the power-up state.
+     - Built. The start_space and start_mark3 benches are run at every
+       corner. start_mark3 is met; start_space is open (section 4.1).
+     - The rows start_space_errors, start_space_first_valid_bit,
+       start_mark3_errors and start_mark3_first_valid_bit, on the locked
+       patterns tests/fixtures/start_space.txt and start_mark3.txt.
+   * - R5
+     - The width and first-valid-bit figures counted the power-up edge and
+       the open last pulse.
+     - Built. Both count from bit 4, and a pulse open at bit 4 or at the end
+       is clipped there.
+     - tests/test_link.py: test_late_first_rise_passes,
+       test_short_pulse_after_bit_4_fails, test_pulse_open_at_end and
+       test_slow_bit_4_edge_is_no_short_pulse.
+   * - R6
+     - The beta_swap fault had nothing to swap.
+     - Not built yet: the equation (4) function comes with the shaper
+       equations.
+     - None yet. Planned: tests/test_equation4.py against an ngspice sweep
+       of the shaper, and the fault beta_swap.
+   * - R7
+     - CI ran over 60 minutes.
+     - Built for the benches that exist.
+     - reports/bench_times.md (the unit and the convergence of its step) and
+       reports/ci_budget.md (every deck at its slowest corner and a measured
+       two-core CI run).
+   * - R8
+     - W was total width in xschem but per finger in Magic's generator.
+     - In part. sizes.toml holds total W, and the layout script divides it
+       by ng.
+     - tests/test_netlists.py::test_sizes holds the netlists to sizes.toml,
+       and signoff's lvs compares the extracted sizes. The test that draws
+       one device with ng = 4 and holds its extracted width to 1 % is not
+       written yet.
+   * - R9
+     - The area estimate's error was wider than the margin to the area
+       limit.
+     - Not built yet: the estimate comes with the footprints and the sizer.
+     - None yet. Planned: the stretch row area_estimate_error.
+   * - R10
+     - Storing every model output made the tables gigabytes.
+     - Not built yet: the device tables come with tams lut.
+     - None yet. Planned: a test of the stored tables' size and dtype.
+   * - R11
+     - The M3 fault edited only sizes.toml.
+     - In part. make writes sizes.toml into the xschem properties, the
+       netlists and the layout.
+     - tests/test_netlists.py::test_sizes and
+       tests/test_layout.py::test_no_size_typed. The fault
+       m3_cut_to_m4_width is not planted yet.
