@@ -2,7 +2,7 @@
 
 ## 1 Cost of one prbs240k run
 
-One prbs240k run on the extracted netlist (parasitics "rc", 27 transistors, 226 wire resistors, 147 capacitors) costs 26.8 s to 31.1 s of CPU, with ff_cold the slowest corner. The figures below were measured on the decks that `signoff sim signoff/askdemod.toml prbs240k --samples 0` wrote from the working tree of the start-up and stress issue (committed as the parent of the report's commit), with the bench settings of section 2, run again with `/usr/bin/time taskset -c N ngspice -b run.sp` two at a time on two cores of an otherwise quiet 8-core machine, with signoff's own .spiceinit. Each run includes the device listing, the save list written by tams.stress and the 41 MB raw file of the stress nodes.
+One prbs240k run on the extracted netlist (parasitics "rc", 27 transistors, 226 wire resistors, 147 capacitors) costs 26.8 s to 31.1 s of CPU, with ff_cold the slowest corner. The figures below were measured on the decks that `signoff sim signoff/askdemod.toml prbs240k --samples 0` wrote from the tree of commit e2151cc, with the bench settings of section 2, run again with `/usr/bin/time taskset -c N ngspice -b run.sp` two at a time on two cores of an otherwise quiet 8-core machine, with signoff's own .spiceinit. Each run includes the device listing, the save list written by tams.stress and the 41 MB raw file of the stress nodes.
 
 | Run | CPU time, s |
 |---|---|
@@ -24,7 +24,7 @@ The settings of each bench were converged against the fine reference of 1 ns max
 
 ### 2.1 prbs240k
 
-The chosen settings (5 ns maximum step, xmu = 0.3, chgtol = 5e-13, trtol = 1, LINK_240K in tams.bench) were run at every corner with `python3 -m tams.converge prbs240k --runs build/signoff/askdemod.sim.prbs240k/spec/prbs240k --corners ff_cold,typ,ss_hot,sf_cold,fs_hot --jobs 5 --out build/converge_stress`, on the decks and extracted netlists that `signoff sim` wrote from the same working tree, which gave the following table. Other runs shared the machine, so the CPU times are higher than those of section 1.
+The chosen settings (5 ns maximum step, xmu = 0.3, chgtol = 5e-13, trtol = 1, LINK_240K in tams.bench) were run at every corner with `python3 -m tams.converge prbs240k --runs build/signoff/askdemod.sim.prbs240k/spec/prbs240k --corners ff_cold,typ,ss_hot,sf_cold,fs_hot --jobs 5 --out build/converge_stress`, on the decks and extracted netlists that `signoff sim` wrote from the same layout (tams.converge renders each deck's run section at the settings under test), which gave the following table. Other runs shared the machine, so the CPU times are higher than those of section 1.
 
 | Corner | Settings | CPU s | Points | Rejected | bit_errors | first_valid_bit | idd_ua | latency_ns | iin_peak_ua | vol_pct | width_error_pct | forward_bias_v | device_voltage_v |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -84,9 +84,13 @@ The 16-bit start-up benches judge their latency on the few edges from bit 4, and
 
 ## 3 Whole run on two cores
 
+The run below was made at commit a2f3271; reports/ci_budget.md holds the latest.
+
 `bash .ci/run` was run on a fresh clone of commit a2f3271, with an empty HOME and restricted to two cores with `taskset -c 0,1`. It took 13 min 27 s of wall time (807 s, with 1,470 s of user CPU), passed 133 tests with the one expected xfail, and ended with SIGNOFF OPEN and exit 0. Its sign-off ran 47 prbs240k runs (five corners, ss_hot and sf_cold again at 3.3 V, and 40 mismatch samples at typ) in 711 s. Everything else, the installation of the virtual environment, netlists, layout, pytest (54 s), the KLayout LVS and signoff's drc, lvs and pex, took the remaining 96 s. The target of 35 minutes is met.
 
 ## 4 Budget projection
+
+This projection was made at commit a2f3271, before the stress figures were converged; reports/ci_budget.md holds the current one.
 
 The following table projects the CI budget of the plan (architecture section 11) at the measured unit of 29.1 s of CPU, one prbs240k run at ff_cold. The prbs240k row counts the 47 runs of today; the others count the runs that the plan gives for benches not written yet.
 

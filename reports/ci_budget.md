@@ -1,0 +1,57 @@
+# CI budget
+
+## 1 Cost of each deck
+
+Every deck that CI runs is listed below with its CPU time at its slowest corner. The signoff decks were run on the extracted netlist as `signoff sim signoff/askdemod.toml BENCH --samples 0` wrote them from the tree of commit e2151cc, again with `/usr/bin/time taskset -c N ngspice -b run.sp`, two at a time on two cores of an otherwise quiet 8-core machine. A unit is one prbs240k run at ff_cold, 31.1 s.
+
+| Deck | Netlist | Slowest corner | CPU, s | Units | Other corners, s |
+|---|---|---|---|---|---|
+| prbs240k | extracted | ff_cold | 31.1 | 1.00 | 27.1 to 30.8 |
+| start_space | extracted | sf_cold | 11.3 | 0.36 | 9.9 to 11.2 |
+| start_mark3 | extracted | ff_cold | 12.0 | 0.38 | 10.1 to 11.9 |
+| prbs240k (pytest) | xschem | typ only | about 21 | 0.68 | |
+| idle_space (pytest) | xschem | ff, 3.3 V, 125 °C only | about 20 | 0.64 | |
+
+The pytest decks were not timed on their own. Their figures are the wall times of `pytest tests/test_bench.py` with the one deck selected, taken while other runs shared the machine. start_space and start_mark3 cost a third of a unit for a quarter of its bits, because they keep the kit's charge tolerance (reports/bench_times.md, section 2.3).
+
+## 2 Runs of each configuration
+
+CI signs off one configuration, signoff/askdemod.toml. Its runs are multiplied out in the following table at the slowest corner of each deck, which overstates every other run.
+
+| Bench | Runs | Of which | CPU, min | On 2 cores, min |
+|---|---|---|---|---|
+| prbs240k | 47 | 5 corners, ss_hot and sf_cold again at 3.3 V, 40 mismatch samples at typ | 24.4 | 12.2 |
+| start_space | 5 | 5 corners | 0.9 | 0.5 |
+| start_mark3 | 5 | 5 corners | 1.0 | 0.5 |
+| Sign-off in all | 57 | | 26.3 | 13.2 |
+
+signoff/preamp.toml does not exist yet, so the preamplifier's rows are not run.
+
+## 3 Measured CI run
+
+`bash .ci/run` was run on a fresh clone of commit ce3aa0d, with an empty HOME and restricted to two cores with `taskset -c 0,1`. It took 14 min 21 s of wall time (861 s, with 1,582 s of user CPU), passed 180 tests with the one expected xfail, and ended with SIGNOFF OPEN and exit 0. Its parts are given in the following table.
+
+| Step | Wall time, s |
+|---|---|
+| virtual environment, netlists, layout and KLayout LVS | 22 |
+| pytest (180 tests, 2 ngspice decks) | 64 |
+| signoff lock, drc, lvs and pex | 15 |
+| signoff spec, 57 runs | 760 |
+| Whole run | 861 |
+
+The spec step took 760 s against the 792 s of section 2, which counts every run at its slowest corner. The whole run is 45.7 minutes inside the 60.
+
+## 4 Projection to the plan
+
+The plan's budget (Architecture of the Area-Minimised ASK Demodulator Flow, section 11) holds about 137 units once the stretch benches, the faults and the preamplifier land. At the measured unit of 31.1 s they project as follows.
+
+| Step | Units | CPU, min | On 2 cores, min |
+|---|---|---|---|
+| askdemod spec: prbs240k | 47 | 24.4 | 12.2 |
+| askdemod spec: start-up benches | 3.7 | 1.9 | 1.0 |
+| askdemod spec: stretch | 10 | 5.2 | 2.6 |
+| askdemod faults | 6 | 3.1 | 1.6 |
+| preamp spec (schematic) | 70 | 36.3 | 18.1 |
+| Runs in all | 136.7 | 70.9 | 35.4 |
+
+With the plan's 19 minutes for installation, tables, sizing, pytest and the layout checks, the whole run is projected at 54.4 minutes on two cores, 5.6 minutes inside the 60. The margin has shrunk by 2.5 minutes since reports/bench_times.md section 4, because the unit grew from 29.1 s to 31.1 s when the stress figures were converged, and it misses the unit target of 30 s by 1.1 s. The preamplifier's 70 units are the largest part and are only an estimate until its benches exist.
