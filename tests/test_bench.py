@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -39,6 +40,13 @@ def test_deck_runs_half_a_bit_past_the_last_bit():
     deck = (ROOT / "designs/askdemod/benches/prbs240k.sp").read_text()
     stop = float(re.search(r"(?m)^\.tran \S+ (\S+)", deck)[1])
     assert stop == pytest.approx(64.5 / 240e3, rel=1e-9)
+
+
+def test_stress_is_judged_after_the_decks_ramp():
+    config = tomllib.loads((ROOT / "signoff/askdemod.toml").read_text())
+    posts = [entry["post"] for entry in config["bench"] if "tams.stress" in entry.get("post", "")]
+    assert len(posts) == 1
+    assert float(re.search(r"tams\.stress .*--after (\S+)", posts[0])[1]) == bench.RAMP_TIME
 
 
 def test_unknown_bench_fails(capsys):

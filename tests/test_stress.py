@@ -65,43 +65,35 @@ def test_quiet_devices(tmp_path, capsys):
     assert found["device_voltage_v"] == pytest.approx(1.3)
 
 
-@pytest.mark.parametrize("changes, where", [
-    ({"ns": -0.301}, "source-bulk junction of n.x1"),
-    ({"nd": -0.301}, "drain-bulk junction of n.x1"),
-    ({"pd": 3.601}, "drain-bulk junction of n.x2"),
-    ({"ps": 3.601}, "source-bulk junction of n.x2"),
-    ({"pd": -0.301, "pg": -0.301, "ps": -0.301, "pb": -0.301}, "well-substrate junction of n.x2"),
+@pytest.mark.parametrize("changes, worst, expected", [
+    ({"ns": -0.301}, "worst junction: source-bulk junction of n.x1", 0.301),
+    ({"nd": -0.301}, "worst junction: drain-bulk junction of n.x1", 0.301),
+    ({"pd": 3.601}, "worst junction: drain-bulk junction of n.x2", 0.301),
+    ({"ps": 3.601}, "worst junction: source-bulk junction of n.x2", 0.301),
+    ({"pd": -0.301, "pg": -0.301, "ps": -0.301, "pb": -0.301},
+     "worst junction: well-substrate junction of n.x2", 0.301),
+    ({"ng": 3.301, "nb": 0.1}, "worst device voltage: |VGS| of n.x1", 3.301),
+    ({"ng": 3.0, "nb": -0.301}, "worst device voltage: |VGB| of n.x1", 3.301),
+    ({"nd": 3.301, "ng": 1.301}, "worst device voltage: |VDS| of n.x1", 3.301),
+    ({"pg": -0.001, "pb": 3.2}, "worst device voltage: |VGS| of n.x2", 3.301),
+    ({"pg": 0.0, "ps": 3.0, "pd": 3.0, "pb": 3.301}, "worst device voltage: |VGB| of n.x2", 3.301),
+    ({"pd": 0.0, "pg": 3.301}, "worst device voltage: |VGD| of n.x2", 3.301),
 ])
-def test_forward_bias_just_past_limit(tmp_path, capsys, changes, where):
+def test_just_past_limit(tmp_path, capsys, changes, worst, expected):
     assert run(tmp_path, waveforms(**changes)) == 0
     out = capsys.readouterr().out
-    assert f"worst junction: {where}" in out
-    value = float(out.split("forward_bias_v = ")[1].split()[0])
-    assert value == pytest.approx(0.301)
-    assert value > FORWARD_LIMIT
+    assert worst in out
+    figure, limit = (("forward_bias_v", FORWARD_LIMIT) if worst.startswith("worst junction")
+                     else ("device_voltage_v", VOLTAGE_LIMIT))
+    value = float(out.split(f"{figure} = ")[1].split()[0])
+    assert value == pytest.approx(expected)
+    assert value > limit
 
 
 def test_forward_bias_just_under_limit(tmp_path, capsys):
     found = figures(tmp_path, capsys, ns=-0.299)
     assert found["forward_bias_v"] == pytest.approx(0.299)
     assert found["forward_bias_v"] <= FORWARD_LIMIT
-
-
-@pytest.mark.parametrize("changes, what", [
-    ({"ng": 3.301, "nb": 0.1}, "|VGS| of n.x1"),
-    ({"ng": 3.0, "nb": -0.301}, "|VGB| of n.x1"),
-    ({"nd": 3.301, "ng": 1.301}, "|VDS| of n.x1"),
-    ({"pg": -0.001, "pb": 3.2}, "|VGS| of n.x2"),
-    ({"pg": 0.0, "ps": 3.0, "pd": 3.0, "pb": 3.301}, "|VGB| of n.x2"),
-    ({"pd": 0.0, "pg": 3.301}, "|VGD| of n.x2"),
-])
-def test_device_voltage_just_past_limit(tmp_path, capsys, changes, what):
-    assert run(tmp_path, waveforms(**changes)) == 0
-    out = capsys.readouterr().out
-    assert f"worst device voltage: {what}" in out
-    value = float(out.split("device_voltage_v = ")[1].split()[0])
-    assert value == pytest.approx(3.301)
-    assert value > VOLTAGE_LIMIT
 
 
 def test_device_voltage_just_under_limit(tmp_path, capsys):

@@ -216,13 +216,14 @@ def fom(rate, transistors, idd_ua, vdd_v, area_um2):
 # Input files
 # ------------------------------------------------------------------------------
 
-def read_text(path, what):
+def read_text(path, what, error=LinkError):
+    """The text of a file, or error with one line that names the file and what it should hold."""
     try:
         return Path(path).read_text()
     except FileNotFoundError:
-        raise LinkError(f"{path}: no such {what} file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise LinkError(f"{path}: {what} file cannot be read ({error})") from None
+        raise error(f"{path}: no such {what} file") from None
+    except (OSError, UnicodeDecodeError) as problem:
+        raise error(f"{path}: {what} file cannot be read ({problem})") from None
 
 
 def read_data(path):

@@ -14,6 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
+from tams.link import read_text
+
 # Element letters without a stress row in the specification: resistors,
 # capacitors, inductors, couplings and sources.
 PASSIVE = set("rclkvibefgh")
@@ -44,18 +46,9 @@ class Device:
 # Listing
 # ------------------------------------------------------------------------------
 
-def read_text(path, what):
-    try:
-        return Path(path).read_text()
-    except FileNotFoundError:
-        raise StressError(f"{path}: no such {what} file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise StressError(f"{path}: {what} file cannot be read ({error})") from None
-
-
 def listing_cards(path):
     """(line number, card) of an expanded ngspice listing, without its title line."""
-    lines = read_text(path, "listing").splitlines()
+    lines = read_text(path, "listing", StressError).splitlines()
     cards = []
     title = True
     for number, line in enumerate(lines, start=1):
