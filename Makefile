@@ -13,7 +13,7 @@ MAGICRC  := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 DESIGN   := designs/askdemod
 CELLS    := askdemod_driver askdemod_shaper askdemod_rectifier askdemod
 
-.PHONY: all netlists layout signoff test lvs-klayout clean
+.PHONY: all luts netlists layout signoff test lvs-klayout clean
 
 all: signoff
 
@@ -29,6 +29,22 @@ $(VENV): pyproject.toml
 	python3 -m venv .venv
 	.venv/bin/pip install -q --upgrade pip
 	.venv/bin/pip install -q -e ".[test]"
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Device tables
+# ------------------------------------------------------------------------------
+
+CORNERS    := typ,ss,ff,sf,fs
+LUT_SOURCE := $(addprefix src/tams/,kit.py ngspice.py lut.py moscap.py data/lut_grid.toml \
+                templates/lut.sp.j2 templates/moscap.sp.j2)
+
+luts: build/luts/stamp
+
+build/luts/stamp: $(VENV) $(LUT_SOURCE)
+	rm -f $@
+	tams lut sg13_hv_nmos sg13_hv_pmos --corners $(CORNERS)
+	tams moscap sg13_hv_pmos --vgs 0:3.3 --corners $(CORNERS)
 	touch $@
 
 # ------------------------------------------------------------------------------
@@ -71,7 +87,7 @@ lvs-klayout: $(VENV)
 	python3 -m tams.lvs_klayout --deck $(KIT)/libs.tech/klayout/tech/lvs/run_lvs.py \
 	  --gds build/gds --spice build/spice --out build/lvs-klayout $(CELLS)
 
-test: netlists layout
+test: luts netlists layout
 	python3 -m pytest -q tests
 	$(MAKE) lvs-klayout
 	signoff run signoff/askdemod.toml

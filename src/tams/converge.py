@@ -13,10 +13,10 @@ import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from tams import bench, link, stress
+from tams import bench, kit, link, stress
 from tams.prbs import PatternError, read_pattern
 
-KIT_INIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+KIT_INIT = kit.spiceinit()
 
 # How far a figure may move from the reference: (kind, bound). Relative bounds
 # are fractions of the reference value; absolute ones are in the figure's unit.

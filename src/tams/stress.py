@@ -14,6 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
+from tams import ngspice
 from tams.link import read_text
 
 # Element letters without a stress row in the specification: resistors,
@@ -141,51 +142,7 @@ def write_saves(devices, path):
 
 def read_raw(path):
     """{vector name: values} of an ngspice binary raw file with one real plot."""
-    try:
-        blob = Path(path).read_bytes()
-    except FileNotFoundError:
-        raise StressError(f"{path}: no such raw file") from None
-    except OSError as error:
-        raise StressError(f"{path}: raw file cannot be read ({error})") from None
-
-    marker = blob.find(b"Binary:\n")
-    if marker < 0:
-        raise StressError(f"{path}: no 'Binary:' line; the deck must write with filetype=binary")
-    header = blob[:marker].decode("ascii", errors="replace").splitlines()
-
-    def field(label):
-        found = [line.split(":", 1)[1].strip() for line in header if line.startswith(label + ":")]
-        if len(found) != 1:
-            raise StressError(f"{path}: header has {len(found)} '{label}:' lines")
-        return found[0]
-
-    if field("Flags") != "real":
-        raise StressError(f"{path}: flags {field('Flags')!r}, expected real")
-    try:
-        count, points = int(field("No. Variables")), int(field("No. Points"))
-    except ValueError:
-        raise StressError(f"{path}: variable or point count is not a number") from None
-    start = header.index("Variables:") + 1 if "Variables:" in header else None
-    if start is None or len(header) < start + count:
-        raise StressError(f"{path}: fewer than {count} variable lines")
-    names = []
-    for line in header[start:start + count]:
-        words = line.split()
-        if len(words) < 3 or words[0] != str(len(names)):
-            raise StressError(f"{path}: garbled variable line {line.strip()!r}")
-        names.append(words[1].lower())
-    if names[0] != "time":
-        raise StressError(f"{path}: first variable is {names[0]}, not time")
-
-    data = blob[marker + len("Binary:\n"):]
-    if len(data) != 8 * count * points:
-        raise StressError(f"{path}: {len(data)} bytes of data, {8 * count * points} expected")
-    table = np.frombuffer(data, dtype="<f8").reshape(points, count)
-    if not np.isfinite(table).all():
-        raise StressError(f"{path}: data holds a value that is not finite")
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise StressError(f"{path}: time does not increase")
-    return dict(zip(names, table.T))
+    return ngspice.read_raw(path, StressError)
 
 
 # ------------------------------------------------------------------------------

@@ -1,0 +1,33 @@
+# ==============================================================================
+# cli.py   the tams command
+# ==============================================================================
+
+import sys
+
+from tams import lut, moscap
+
+COMMANDS = {
+    "lut":    (lut.main, "MOS device tables over corner and temperature"),
+    "moscap": (moscap.main, "C(V) table of a shorted MOS capacitor"),
+}
+
+
+def usage():
+    lines = ["usage: tams COMMAND [options]", "", "commands:"]
+    lines += [f"  {name:8s}{text}" for name, (_, text) in COMMANDS.items()]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] in ("-h", "--help"):
+        print(usage())
+        return 0 if argv else 2
+    if argv[0] not in COMMANDS:
+        print(f"tams: unknown command {argv[0]!r}\n{usage()}", file=sys.stderr)
+        return 2
+    return COMMANDS[argv[0]][0](argv[1:])
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,208 @@
+# ==============================================================================
+# moscap.py   C(V) of a shorted MOS capacitor per area and perimeter
+# ==============================================================================
+# The gate capacitance of the DC operating point, with the overlap
+# capacitances that PSP reports apart, is taken from devices of
+# several shapes and split by least squares into a part per um2 of gate and
+# two parts per um of gate perimeter: the edges facing source and drain (2 W
+# in all) and the edges over the field (2 ng L for ng fingers). The two edge
+# parts differ in sign, so one perimeter term alone misfits by about 6 %.
+
+import argparse
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from tams import kit, lut, ngspice
+from tams.lut import TableError
+
+# Shapes of the fit, W and L in um, one finger each
+SHAPES = ((10.0, 10.0), (10.0, 2.0), (2.0, 10.0), (10.0, 0.5), (0.5, 10.0), (3.0, 3.0))
+
+TEMPS = (-40.0, 27.0, 125.0)
+STEP  = 0.05
+PARTS = ("area", "width_edge", "length_edge")
+
+
+def table_path(folder, device, corner):
+    return Path(folder) / f"{device}.moscap.{corner}.npz"
+
+
+def parse_range(text, step, device):
+    """The gate sweep of a 'start:stop' range in V, inside the device's rating."""
+    try:
+        start, stop = (float(part) for part in text.split(":"))
+    except ValueError:
+        raise TableError(f"--vgs {text!r} is not a range such as 0:3.3") from None
+    if max(abs(start), abs(stop)) > device.vmax + 1e-9:
+        raise TableError(f"--vgs {text!r} reaches beyond the {device.vmax:g} V rating of {device.name}")
+    return lut.read_sweep("--vgs", {"start": start, "stop": stop, "step": step}, "tams moscap")
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def deck(device, corner, sweep):
+    instances = [{"name": f"xc{index}", "w": f"{w:g}", "l": f"{l:g}"} for index, (w, l) in enumerate(SHAPES)]
+    saves = " ".join(lut.output_vector(device, instance["name"], output)
+                     for instance in instances for output in lut.MODEL_OUTPUTS["cgg"])
+    return lut.TEMPLATES.get_template("moscap.sp.j2").render(
+        device=device.name, corner=corner, section=kit.corner(corner), library=device.library,
+        polarity=device.polarity, instances=instances, saves=saves,
+        temps=[(index, f"{temp:g}") for index, temp in enumerate(TEMPS)],
+        start=f"{sweep.start:g}", stop=f"{sweep.stop:g}", step=f"{sweep.step:g}")
+
+
+def fit(capacitance):
+    """Per-area and per-edge parts of capacitance[shape, ...] and the largest relative misfit."""
+    design = np.array([[w * l, 2 * w, 2 * l] for w, l in SHAPES])
+    flat = capacitance.reshape(len(SHAPES), -1)
+    parts = np.empty((3, flat.shape[1]))
+    misfit = np.empty(flat.shape[1])
+    for column in range(flat.shape[1]):
+        weights = 1 / flat[:, column]
+        parts[:, column], *_ = np.linalg.lstsq(design * weights[:, None], flat[:, column] * weights, rcond=None)
+        misfit[column] = np.abs(design @ parts[:, column] * weights - 1).max()
+    shape = capacitance.shape[1:]
+    return parts.reshape((3,) + shape), misfit.reshape(shape)
+
+
+def build_corner(device, corner, sweep, folder):
+    run_folder = folder / "run" / f"moscap_{device.name}_{corner}"
+    run_folder.mkdir(parents=True, exist_ok=True)
+    for stale in run_folder.glob("*.raw"):
+        stale.unlink()
+    (run_folder / "moscap.sp").write_text(deck(device, corner, sweep))
+    usage = ngspice.run(run_folder, "moscap.sp", TableError)
+
+    gate = sweep.values
+    capacitance = np.empty((len(SHAPES), len(TEMPS), len(gate)))
+    for temp in range(len(TEMPS)):
+        path = run_folder / f"t{temp}.raw"
+        vectors = lut.device_vectors(ngspice.read_raw(path, TableError, sweep="v(v-sweep)"))
+        if "v(g)" not in vectors or vectors["v(g)"].shape != gate.shape or np.abs(vectors["v(g)"] - gate).max() > 1e-6:
+            raise TableError(f"{path}: v(g) does not follow the sweep")
+        for index in range(len(SHAPES)):
+            capacitance[index, temp] = lut.quantity(vectors, device, f"xc{index}", "cgg", path)
+        path.unlink()
+    if not (capacitance > 0).all():
+        raise TableError(f"{run_folder}: a gate capacitance is not positive")
+
+    parts, misfit = fit(capacitance)
+    meta = {"device": device.name, "corner": corner, "section": kit.corner(corner), "shapes": SHAPES,
+            "units": {"area": "F/um2", "width_edge": "F/um", "length_edge": "F/um", "misfit": ""}}
+    lut.store(table_path(folder, device.name, corner), meta,
+              {"vgs": gate, "temp": np.array(TEMPS), "misfit": misfit.astype(np.float32),
+               "shapes": capacitance.astype(np.float32)}
+              | {name: part.astype(np.float32) for name, part in zip(PARTS, parts)})
+    return usage, float(misfit.max())
+
+
+def build(device_names, corners, vgs, folder=lut.FOLDER, workers=None, step=STEP, echo=print):
+    devices = [kit.device(name) for name in device_names]
+    if not devices or len({device.name for device in devices}) != len(devices):
+        raise TableError("give each device once")
+    for corner in corners:
+        kit.corner(corner)
+    sweeps = {device.name: parse_range(vgs, step, device) for device in devices}
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for device in devices:
+        for corner in corners:
+            table_path(folder, device.name, corner).unlink(missing_ok=True)
+
+    failures, guard = [], threading.Lock()
+
+    def work(task):
+        device, corner = task
+        try:
+            usage, misfit = build_corner(device, corner, sweeps[device.name], folder)
+        except TableError as error:
+            with guard:
+                failures.append(str(error))
+            return
+        with guard:
+            echo(f"{device.name} {corner}: C(V) at {len(TEMPS)} temperatures, fit within {misfit * 100:.2f} %, "
+                 f"{usage.cpu_s:.1f} s CPU")
+
+    begin = time.monotonic()
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        list(pool.map(work, [(device, corner) for device in devices for corner in corners]))
+    if failures:
+        raise TableError(failures[0] + (f" (and {len(failures) - 1} more runs failed)" if len(failures) > 1 else ""))
+    return time.monotonic() - begin
+
+
+# ------------------------------------------------------------------------------
+# Lookup
+# ------------------------------------------------------------------------------
+
+class MosCap:
+    """C(V) of one device at one corner, interpolated linearly in vgs and temperature."""
+
+    def __init__(self, path):
+        arrays, meta = lut.read_table(path, "C(V) table")
+        self.device, self.corner = meta.get("device"), meta.get("corner")
+        try:
+            self.vgs, self.temp = arrays["vgs"], arrays["temp"]
+            self.parts = {name: arrays[name] for name in PARTS}
+        except KeyError as error:
+            raise TableError(f"{path}: C(V) table has no array {error}; run make luts") from None
+        shape = (len(self.temp), len(self.vgs))
+        for name, values in self.parts.items():
+            if values.dtype != np.float32 or values.shape != shape or not np.isfinite(values).all():
+                raise TableError(f"{path}: {name} is not a finite float32 array of shape {shape}; run make luts")
+
+    def per_unit(self, vgs, temp):
+        """Capacitance per um2 of gate and per um of each edge kind, in F, as a dict of PARTS."""
+        for name, axis, value, unit in (("vgs", self.vgs, vgs, "V"), ("temp", self.temp, temp, "C")):
+            if not (axis[0] - 1e-9 <= value <= axis[-1] + 1e-9):
+                raise TableError(f"{name} = {value:g} {unit} is outside the C(V) grid of {self.device} "
+                                 f"{self.corner} ({axis[0]:g} to {axis[-1]:g} {unit})")
+        result = {}
+        for name, values in self.parts.items():
+            along_gate = [np.interp(vgs, self.vgs, row.astype(float)) for row in values]
+            result[name] = float(np.interp(temp, self.temp, along_gate))
+        return result
+
+    def capacitance(self, vgs, w, l, temp, ng=1):
+        """Gate capacitance in F of a device of total width w and length l in um."""
+        part = self.per_unit(vgs, temp)
+        return part["area"] * w * l + part["width_edge"] * 2 * w + part["length_edge"] * 2 * ng * l
+
+
+def load(device, corner, folder=lut.FOLDER):
+    kit.device(device)
+    kit.corner(corner)
+    return MosCap(table_path(folder, device, corner))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="tams moscap", description="C(V) table of a shorted MOS capacitor.")
+    parser.add_argument("devices", nargs="+", help="kit device names, such as sg13_hv_pmos")
+    parser.add_argument("--vgs", required=True, help="polarity-normalised gate range in V, such as 0:3.3")
+    parser.add_argument("--step", type=float, default=STEP, help="gate step in V")
+    parser.add_argument("--corners", default=",".join(kit.CORNERS), help="comma-separated corners (typ,ss,ff,sf,fs)")
+    parser.add_argument("--out", default=str(lut.FOLDER), help="table folder (default build/luts)")
+    parser.add_argument("--jobs", type=int, default=lut.cores(), help="ngspice processes side by side")
+    options = parser.parse_args(argv)
+
+    try:
+        if options.jobs < 1:
+            raise TableError("--jobs must be at least 1")
+        if not options.step > 0:
+            raise TableError("--step must be positive")
+        build(options.devices, kit.corners(options.corners), options.vgs, options.out, options.jobs, options.step)
+    except (TableError, kit.KitError) as error:
+        print(f"tams moscap: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
