@@ -211,6 +211,61 @@ def test_table_in_double_precision_is_an_error(small, tmp_path):
         lut.Table(other)
 
 
+def broken_tables(small, folder, damage):
+    """A copy of the small nmos table at typ, changed by damage(arrays) or cut short where damage is None."""
+    folder.mkdir(exist_ok=True)
+    source = lut.table_path(small, "sg13_hv_nmos", "typ")
+    target = lut.table_path(folder, "sg13_hv_nmos", "typ")
+    if damage is None:
+        target.write_bytes(source.read_bytes()[:-1000])
+        return folder
+    with np.load(source) as archive:
+        arrays = {name: archive[name] for name in archive.files}
+    damage(arrays)
+    with open(target, "wb") as handle:
+        np.savez(handle, **arrays)
+    return folder
+
+
+def other_version(arrays):
+    arrays["meta"] = np.array(json.dumps(json.loads(str(arrays["meta"])) | {"tams": "0.0.1"}))
+
+
+@pytest.mark.parametrize("damage, words", [
+    ("missing", "no such table"),
+    (None, "damaged or truncated"),
+    (other_version, "built by tams 0.0.1"),
+    (lambda arrays: arrays.pop("vgs"), "no array 'vgs'"),
+])
+def test_lookup_command_on_a_bad_table_is_one_error_line(small, tmp_path, damage, words):
+    folder = tmp_path / "tables"
+    if damage == "missing":
+        folder.mkdir()
+    else:
+        broken_tables(small, folder, damage)
+    result = tams("lookup", "sg13_hv_nmos", "--corner", "typ", "--temp", "27", "--vgs", "1", "--vds", "0.5",
+                  "--w", "1", "--l", "0.7", "--tables", str(folder))
+    one_error_line(result, words)
+    assert not result.stdout
+
+
+def test_lookup_command_outside_the_grid_is_one_error_line(small):
+    result = tams("lookup", "sg13_hv_nmos", "--corner", "typ", "--temp", "27", "--vgs", "1", "--vds", "0.5",
+                  "--w", "1", "--l", "0.3", "--tables", str(small))
+    one_error_line(result, "l = 0.3 um is outside the grid")
+
+
+def test_lookup_command_prints_what_the_table_gives(small):
+    result = tams("lookup", "sg13_hv_pmos", "--corner", "typ", "--temp", "60", "--vgs", "1.1", "--vds", "0.6",
+                  "--vbs", "-0.2", "--w", "3", "--l", "0.8", "--ng", "2", "--tables", str(small))
+    assert result.returncode == 0, result.stderr
+    printed = {line.split()[0]: float(line.split()[1]) for line in result.stdout.splitlines()}
+    expected = lut.Table(lut.table_path(small, "sg13_hv_pmos", "typ")).lookup(1.1, 0.6, -0.2, 3, 0.8, 60, 2)
+    assert set(printed) == set(expected)
+    for name, value in expected.items():
+        assert printed[name] == pytest.approx(value, rel=1e-5)
+
+
 def test_interrupted_write_leaves_no_table(tmp_path, monkeypatch):
     def broken(handle, **arrays):
         handle.write(b"PK\x03\x04 half a table")
@@ -298,3 +353,30 @@ def test_out_of_grid_lookup_in_a_built_table_fails():
     with pytest.raises(lut.TableError, match="l = 25 um is outside"):
         lut.lookup("sg13_hv_pmos", "typ", 27, vgs=1.0, vds=1.0, vbs=0, w=1, l=25)
     assert math.isfinite(lut.lookup("sg13_hv_pmos", "typ", 27, vgs=1.0, vds=1.0, vbs=0, w=1, l=20)["id"])
+
+
+@pytest.mark.parametrize("corner, temp", [("typ", 27.0), ("ss", 125.0)])
+def test_interpolation_score_over_drawn_points(tmp_path, corner, temp):
+    """Error of 100 points drawn with a fixed seed, printed with -s; only the median is held."""
+    draw = np.random.default_rng(2026)
+    points = [{"device": ("sg13_hv_nmos", "sg13_hv_pmos")[index % 2], "vgs": draw.uniform(0.6, 3.3),
+               "vds": draw.uniform(0.05, 3.3), "vbs": draw.uniform(-1.8, 0.0),
+               "w": math.exp(draw.uniform(math.log(0.3), math.log(10))),
+               "l": math.exp(draw.uniform(math.log(0.5), math.log(20)))} for index in range(100)]
+    direct = deviceop.simulate(tmp_path, corner, temp, points)
+    errors = {"id": [], "gm": []}
+    for point, found in zip(points, direct):
+        # Below 1 uA the drain's junction leakage, which the table leaves out, can tell.
+        if found["id"] < 1e-6:
+            continue
+        table = lut.lookup(point["device"], corner, temp, point["vgs"], point["vds"], point["vbs"],
+                           point["w"], point["l"])
+        for quantity in errors:
+            errors[quantity].append(deviceop.relative(table[quantity], found[quantity]))
+    for quantity, values in errors.items():
+        values = np.array(values) * 100
+        print(f"\n{corner} {temp:g} C, {quantity} of {values.size} points at 1 uA or more: median "
+              f"{np.median(values):.2f} %, 95th percentile {np.percentile(values, 95):.2f} %, "
+              f"largest {values.max():.2f} %")
+        assert values.size >= 50
+        assert np.median(values) < 1.0

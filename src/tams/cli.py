@@ -4,11 +4,12 @@
 
 import sys
 
-from tams import lut, moscap
+from tams import lookup, lut, moscap
 
 COMMANDS = {
     "lut":    (lut.main, "MOS device tables over corner and temperature"),
     "moscap": (moscap.main, "C(V) table of a shorted MOS capacitor"),
+    "lookup": (lookup.main, "one operating point or gate capacitance from the tables"),
 }
 
 
