@@ -73,7 +73,11 @@ def test_capacitance_by_hand_from_the_parts(small):
     part = table.per_unit(2.0, 27)
     expected = part["area"] * 200 + part["width_edge"] * 40 + part["length_edge"] * 40
     assert table.capacitance(2.0, 20, 10, 27, ng=2) == pytest.approx(expected, rel=1e-12)
-    assert 3e-15 < part["area"] < 6e-15
+
+    # In strong inversion the part per area lies a little below eps_ox / tox of
+    # the model card (tox 6.945 nm), less inversion-layer and poly depletion.
+    oxide = 3.9 * 8.854e-12 / 6.945e-9 * 1e-12
+    assert 0.8 < part["area"] / oxide < 1.0
 
 
 def test_both_polarities_reach_inversion_at_a_positive_normalised_gate(small):

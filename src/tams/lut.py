@@ -52,13 +52,16 @@ LOGARITHMIC = {"id", "gm", "gds", "gmb", "cgg"}
 AXES      = ("temp", "l", "w", "vbs", "vds", "vgs")
 AXIS_UNIT = {"temp": "C", "l": "um", "w": "um", "vbs": "V", "vds": "V", "vgs": "V"}
 
-# Axis coordinates in which values are interpolated: for every quantity
-# (narrow-width effects go with 1/w), and for LOGARITHMIC ones (power laws in l)
+# Axis coordinates in which values are interpolated, for every quantity and
+# for LOGARITHMIC ones, which follow power laws in l
 COORDINATE     = {"w": np.reciprocal}
-LOG_COORDINATE = {"w": np.reciprocal, "l": np.log}
+LOG_COORDINATE = {"l": np.log}
 
-# Order in which the axes of a grid cell are reduced. vds goes first and is
-# always linear, because the triode current is linear in vds.
+# Axes along which every quantity is interpolated linearly: the triode current
+# is linear in vds, and quantities per um of width move with 1/w.
+LINEAR_AXES = {"vds", "w"}
+
+# Order in which the axes of a grid cell are reduced
 REDUCTION = ("vds", "vgs", "vbs", "w", "l", "temp")
 
 TEMPLATES = jinja2.Environment(loader=jinja2.PackageLoader("tams", "templates"),
@@ -408,7 +411,7 @@ class Table:
             shape = (1, count) + (1,) * (corners.ndim - 3)
             left, right = corners[:, :, 0], corners[:, :, 1]
             blended = left + (right - left) * linear.reshape(shape)
-            if name != "vds":
+            if name not in LINEAR_AXES:
                 fraction = logged.reshape(shape)
                 positive = (left > 0) & (right > 0) & logarithmic.reshape((-1, 1) + (1,) * (left.ndim - 2))
                 with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
