@@ -316,10 +316,17 @@ each, with the test or run that keeps each fixed and whether it exists yet.
      - Test or run
    * - R1
      - The device tables had no temperature axis.
-     - Not built yet: the device tables come with tams lut.
-     - None yet. Planned: an off-grid table point at ss_hot against a direct
-       simulation, the sizer's corner list against the locked table, and an
-       out-of-grid lookup that must fail.
+     - In part. tams lut sweeps -40 °C, 27 °C and 125 °C inside each
+       corner's one model load, and a lookup outside the grid is an error.
+       The sizer that reads the five locked corners is not written yet.
+     - tests/test_lut.py: test_off_grid_points_against_a_direct_simulation
+       (typ 27 °C and ss 125 °C), test_point_outside_the_grid_is_an_error,
+       test_out_of_grid_lookup_in_a_built_table_fails,
+       test_built_tables_cover_every_locked_corner and
+       test_one_process_a_length_and_temperature_gives_the_same_tables
+       (temperatures changed in one process against one load each). The
+       test of the sizer's corner list against the locked table comes with
+       the sizer.
    * - R2
      - The negative half-wave on IN could overstress devices and forward-bias
        junctions unseen.
@@ -377,8 +384,12 @@ each, with the test or run that keeps each fixed and whether it exists yet.
      - None yet. Planned: the stretch row area_estimate_error.
    * - R10
      - Storing every model output made the tables gigabytes.
-     - Not built yet: the device tables come with tams lut.
-     - None yet. Planned: a test of the stored tables' size and dtype.
+     - Built. The tables store id, gm, gds, gmb, cgg, cgs, cgd, vth and vdss
+       in single precision, 456 MB for both devices at five corners
+       (reports/lut_times.md).
+     - tests/test_lut.py: test_built_tables_are_single_precision_and_below_500_mb,
+       test_small_tables_hold_single_precision_values_on_the_grid and
+       test_table_in_double_precision_is_an_error.
    * - R11
      - The M3 fault edited only sizes.toml.
      - In part. make writes sizes.toml into the xschem properties, the

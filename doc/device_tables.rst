@@ -96,8 +96,8 @@ the same form can be given with ``--grid``.
      - 18
      - V
    * - vbs
-     - -1.8, -1.2, -0.8, -0.5, -0.25, 0
-     - 6
+     - -1.8, -1.5, -1.2, -0.8, -0.5, -0.25, 0
+     - 7
      - V
    * - l
      - 0.45, 0.5, 0.6, 0.8, 1.2, 2, 3, 5, 10, 20
@@ -122,12 +122,13 @@ temperature axis, and their supplies inside the voltage axes.
 
 A lookup interpolates between the 64 grid points around it, one axis after
 another, and never extrapolates. A point outside the grid raises an error
-that names the axis, the value and the grid's range. id, gm, gds, gmb and cgg
-are interpolated on their logarithm wherever both neighbours are positive,
-so that subthreshold currents and power laws in l come out right, and
-everything else linearly. The quantities that scale with width are
-interpolated per um of width, in 1/w, which follows narrow-width effects.
-vds is always linear, because the triode current is linear in vds.
+that names the axis, the value and the grid's range. Along vgs, vbs, l and
+temperature, id, gm, gds, gmb and cgg are interpolated on their logarithm
+wherever both neighbours are positive, in log l along l, so that
+subthreshold currents and power laws in l come out right. Everything else is
+interpolated linearly. The quantities that scale with width are taken per um
+of width and interpolated linearly in 1/w, and every quantity is linear in
+vds, because the triode current is.
 
 5 Accuracy
 ==========
@@ -136,7 +137,7 @@ The tables were held against direct operating-point simulations in which id
 is the drain source's current and gm a central difference over 4 mV of gate
 voltage, so neither comes from the model's own outputs. The figures below
 were printed by ``python3 -m pytest tests/test_lut.py -k score -s`` at commit
-b4bf51d, on 100 points drawn with a fixed seed over vgs 0.6 V to 3.3 V, vds
+ba289a2, on 100 points drawn with a fixed seed over vgs 0.6 V to 3.3 V, vds
 0.05 V to 3.3 V, vbs -1.8 V to 0 V, w 0.3 um to 10 um and l 0.5 um to 20 um,
 counting the points at 1 uA or more.
 
@@ -153,33 +154,38 @@ counting the points at 1 uA or more.
    * - typ, 27 °C
      - id
      - 77
-     - 0.28 %
-     - 2.20 %
-     - 11.55 %
+     - 0.25 %
+     - 1.85 %
+     - 9.80 %
    * - typ, 27 °C
      - gm
      - 77
-     - 0.33 %
-     - 1.93 %
-     - 9.17 %
+     - 0.29 %
+     - 1.73 %
+     - 8.00 %
    * - ss, 125 °C
      - id
      - 75
-     - 0.21 %
-     - 2.11 %
-     - 6.86 %
+     - 0.23 %
+     - 1.63 %
+     - 5.33 %
    * - ss, 125 °C
      - gm
      - 75
-     - 0.27 %
-     - 1.82 %
-     - 5.37 %
+     - 0.21 %
+     - 1.85 %
+     - 4.26 %
 
-The largest errors lie within about 0.3 V above threshold at the wide vbs
-steps, -1.8 V to -0.8 V, and are mostly p-channel points. In strong inversion
-the tables hold within 2 %, and tests/test_lut.py holds two fixed off-grid
-points at typ 27 °C and ss 125 °C to 2 % and 6 %. Below 1 uA the drain's
-junction leakage, which the tables leave out, can exceed the channel current.
+The points more than 0.6 V above threshold hold within 2.6 % at both corners.
+The largest error, at both corners, is an n-channel device 0.3 V above
+threshold with w = 1.64 um and l = 0.66 um. The n-channel model changes its
+current per um of width sharply where W L is near 1.2 um2 (at w = 2 um for
+l = 0.6 um and at w = 1.2 um for l = 1 um), and no fixed width grid follows
+that bend at every length. It tells most just above threshold.
+tests/test_lut.py holds two fixed off-grid points at typ 27 °C and ss 125 °C
+to 2 % (strong inversion) and 6 % (just above threshold). Below 1 uA the
+drain's junction leakage, which the tables leave out, can exceed the channel
+current.
 
 6 MOS capacitor tables
 ======================
@@ -195,20 +201,44 @@ by weighted least squares into three parts:
 
 C_A is the part per um2 of gate, C_W the part per um of the gate edges facing
 source and drain, and C_L the part per um of the edges over the field. The two
-edge parts differ in sign (C_W is about -0.07 fF/um in inversion, C_L about
-+0.07 fF/um), so a single part per um of perimeter misfits the six shapes by
-about 6 %. With three parts the fit holds within 0.07 % from a normalised
-gate voltage of 1 V up, and within 3 % just above threshold, where short
-devices turn on earlier than long ones. The table stores the misfit of every
-point.
+edge kinds hold different charge, so they are fitted apart rather than as one
+part per um of perimeter. The table stores the relative misfit of every point
+to the six shapes, and ``tams moscap`` prints the largest of each corner. In
+``make luts`` at commit ba289a2 these were 1.70 % to 3.02 % over the five
+corners, all of them at normalised gate voltages from 0.6 V to 0.7 V, just
+above threshold.
 
 The table was held against the current of an AC simulation of the same
-shorted device at 1 kHz, divided by 2 pi f and the amplitude, as
-tests/test_moscap.py does at commit b4bf51d. The table reads 892.97 fF
-against 892.77 fF for M11 (20 by 10 um, two fingers) at 2.3 V, typ 27 °C,
-855.74 fF against 855.55 fF at ss 125 °C, and 9.26 fF against 9.24 fF for a
-3.3 by 0.7 um device at 0.75 V, typ 27 °C. Without the overlap capacitances
-the last point was 12 % low. C_A at 2.3 V is 4.43 fF/um2 at typ 27 °C, 0.89
+shorted device at 1 kHz, divided by 2 pi f and the amplitude. The figures
+below were printed by ``python3 -m pytest tests/test_moscap.py -k ac_simulation
+-s`` at commit COMMIT.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 16 16 18
+
+   * - Device
+     - Corner and bias
+     - Table
+     - AC
+     - Difference
+   * - M11, 20 by 10 um, two fingers
+     - typ, 27 °C, 2.3 V
+     - 892.97 fF
+     - 892.77 fF
+     - +0.022 %
+   * - M11, 20 by 10 um, two fingers
+     - ss, 125 °C, 2.3 V
+     - 855.74 fF
+     - 855.55 fF
+     - +0.022 %
+   * - 3.3 by 0.7 um, one finger
+     - typ, 27 °C, 0.75 V
+     - 9.26 fF
+     - 9.24 fF
+     - +0.169 %
+
+The last point lies just above threshold, where the fit is weakest. C_A at 2.3 V is 4.43 fF/um2 at typ 27 °C, 0.89
 times eps_ox/tox of the p-channel model card (tox 6.945 nm).
 
 7 Files and errors

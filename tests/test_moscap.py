@@ -142,9 +142,11 @@ def test_missing_truncated_or_foreign_table_is_an_error(small, tmp_path):
     ("typ", 27.0, 0.75, 3.3, 0.7, 1, 0.02),      # just above threshold, where the fit is weakest
 ])
 def test_table_against_an_ac_simulation(tmp_path, corner, temp, vgs, w, l, ng, tolerance):
-    table = moscap.load("sg13_hv_pmos", corner)
     expected = ac_capacitance(tmp_path, "sg13_hv_pmos", corner, temp, vgs, w, l, ng)
-    assert table.capacitance(vgs, w, l, temp, ng) == pytest.approx(expected, rel=tolerance)
+    found = moscap.load("sg13_hv_pmos", corner).capacitance(vgs, w, l, temp, ng)
+    print(f"\n{w:g} by {l:g} um, {ng} fingers, {corner} {temp:g} C, {vgs:g} V: table {found * 1e15:.2f} fF, "
+          f"AC {expected * 1e15:.2f} fF, {(found / expected - 1) * 100:+.3f} %")
+    assert found == pytest.approx(expected, rel=tolerance)
 
 
 def test_built_tables_cover_every_corner():

@@ -5,8 +5,8 @@
 # capacitances that PSP reports apart, is taken from devices of
 # several shapes and split by least squares into a part per um2 of gate and
 # two parts per um of gate perimeter: the edges facing source and drain (2 W
-# in all) and the edges over the field (2 ng L for ng fingers). The two edge
-# parts differ in sign, so one perimeter term alone misfits by about 6 %.
+# in all) and the edges over the field (2 ng L for ng fingers), which hold
+# different charge.
 
 import argparse
 import sys
@@ -100,7 +100,8 @@ def build_corner(device, corner, sweep, folder):
               {"vgs": gate, "temp": np.array(TEMPS), "misfit": misfit.astype(np.float32),
                "shapes": capacitance.astype(np.float32)}
               | {name: part.astype(np.float32) for name, part in zip(PARTS, parts)})
-    return usage, float(misfit.max())
+    temp, gate_index = np.unravel_index(np.argmax(misfit), misfit.shape)
+    return usage, f"{misfit.max() * 100:.2f} % (worst at {gate[gate_index]:g} V, {TEMPS[temp]:g} C)"
 
 
 def build(device_names, corners, vgs, folder=lut.FOLDER, workers=None, step=STEP, echo=print):
@@ -127,7 +128,7 @@ def build(device_names, corners, vgs, folder=lut.FOLDER, workers=None, step=STEP
                 failures.append(str(error))
             return
         with guard:
-            echo(f"{device.name} {corner}: C(V) at {len(TEMPS)} temperatures, fit within {misfit * 100:.2f} %, "
+            echo(f"{device.name} {corner}: C(V) at {len(TEMPS)} temperatures, fit within {misfit}, "
                  f"{usage.cpu_s:.1f} s CPU")
 
     begin = time.monotonic()
