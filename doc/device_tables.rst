@@ -204,14 +204,14 @@ source and drain, and C_L the part per um of the edges over the field. The two
 edge kinds hold different charge, so they are fitted apart rather than as one
 part per um of perimeter. The table stores the relative misfit of every point
 to the six shapes, and ``tams moscap`` prints the largest of each corner. In
-``make luts`` at commit ba289a2 these were 1.70 % to 3.02 % over the five
-corners, all of them at normalised gate voltages from 0.6 V to 0.7 V, just
-above threshold.
+``make luts`` at commit 2fd9cdf these were 1.70 % to 3.02 % over the five
+corners, all of them at -40 °C and at normalised gate voltages from 0.6 V to
+0.7 V, just above threshold.
 
 The table was held against the current of an AC simulation of the same
 shorted device at 1 kHz, divided by 2 pi f and the amplitude. The figures
 below were printed by ``python3 -m pytest tests/test_moscap.py -k ac_simulation
--s`` at commit COMMIT.
+-s`` at commit 2fd9cdf.
 
 .. list-table::
    :header-rows: 1
@@ -272,4 +272,7 @@ error line and a non-zero exit.
    * - lookup outside the grid
      - the axis, the value and the range
 
-The times of ``tams lut`` are given in reports/lut_times.md.
+The ten tables of ``make luts`` take 455.9 MB. At commit 2fd9cdf each of its
+five ngspice processes held at most 41 MB, against the 4 GB address-space
+limit that tams sets on every ngspice process. The times of ``tams lut`` are
+given in reports/lut_times.md.
