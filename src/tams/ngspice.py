@@ -4,7 +4,6 @@
 
 import os
 import re
-import resource
 import shutil
 import subprocess
 from dataclasses import dataclass
@@ -15,7 +14,7 @@ import numpy as np
 from tams import kit
 
 # A table process must stay below 4 GB; a larger one is stopped by the kernel.
-MEMORY_LIMIT = 4 * 1024**3
+MEMORY_LIMIT_KB = 4 * 1024**2
 
 FAILURE = re.compile(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small"
                      r"|singular matrix|no such vector|could not find|cannot open")
@@ -31,10 +30,6 @@ class Usage:
     memory_kb: int
 
 
-def limit_memory():
-    resource.setrlimit(resource.RLIMIT_AS, (MEMORY_LIMIT, MEMORY_LIMIT))
-
-
 def run(folder, deck, error=NgspiceError):
     """Run deck (a file name in folder) in batch mode beside the kit's .spiceinit."""
     folder = Path(folder)
@@ -48,8 +43,10 @@ def run(folder, deck, error=NgspiceError):
     environment = os.environ | {"PDK": kit.NAME, "PDK_ROOT": str(kit.root().parent), "OMP_NUM_THREADS": "1"}
     log = folder / (Path(deck).stem + ".log")
     with open(log, "w") as output:
-        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, env=environment,
-                                   stdout=output, stderr=subprocess.STDOUT, preexec_fn=limit_memory)
+        # The limit is set by the shell, because a preexec_fn is unsafe where
+        # several threads start processes.
+        command = ["sh", "-c", f'ulimit -v {MEMORY_LIMIT_KB} && exec ngspice -b "$0"', deck]
+        process = subprocess.Popen(command, cwd=folder, env=environment, stdout=output, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     code = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
