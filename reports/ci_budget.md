@@ -55,3 +55,18 @@ The plan's budget (Architecture of the Area-Minimised ASK Demodulator Flow, sect
 | Runs in all | 136.7 | 70.9 | 35.4 |
 
 With the plan's 19 minutes for installation, tables, sizing, pytest and the layout checks, the whole run is projected at 54.4 minutes on two cores, 5.6 minutes inside the 60. The margin has shrunk by 2.5 minutes since reports/bench_times.md section 4, because the unit grew from 29.1 s to 31.1 s when the stress figures were converged, and it misses the unit target of 30 s by 1.1 s. The preamplifier's 70 units are the largest part and are only an estimate until its benches exist.
+
+## 5 Run with the device tables
+
+The device tables were added to CI with `make luts`. `bash .ci/run` was run on a fresh clone of commit 5ca221f, with an empty HOME and restricted to two cores with `taskset -c 0,1`. It took 31 min 11 s of wall time (1,871 s), passed 250 tests with the one expected xfail, and ended with SIGNOFF OPEN and exit 0. Its parts are given in the following table.
+
+| Step | Wall time, s |
+|---|---|
+| virtual environment, netlists, layout and KLayout LVS | about 43 |
+| device tables and C(V) tables (`make luts`) | 219 |
+| pytest (250 tests) | 109 |
+| signoff lock, drc, lvs and pex | 27 |
+| signoff spec, 57 runs | 1,473 |
+| Whole run | 1,871 |
+
+This run was made on another machine than the runs of sections 1 to 3, a 2.0 GHz AMD EPYC host, on which everything runs about twice as slowly. The prbs240k deck of ff_cold from this run took 60.2 s of CPU when run again alone with `/usr/bin/time taskset -c 3 ngspice -b run.sp`, against 31.1 s in section 1, and the spec step took 1,473 s against 760 s. At a unit of 60.2 s the projection of section 4 becomes 137 minutes of CPU for the runs, 69 minutes on two cores, which is over the 60 minutes before anything else is counted. On such a host the plan's budget holds only if the unit comes down by half or the runs are cut. The device tables take 3.7 minutes of the plan's 6 minutes for tables, sizing, netlists and layout.
