@@ -69,4 +69,4 @@ The device tables were added to CI with `make luts`. `bash .ci/run` was run on a
 | signoff spec, 57 runs | 1,473 |
 | Whole run | 1,871 |
 
-This run was made on another machine than the runs of sections 1 to 3, a 2.0 GHz AMD EPYC host, on which everything runs about twice as slowly. The prbs240k deck of ff_cold from this run took 60.2 s of CPU when run again alone with `/usr/bin/time taskset -c 3 ngspice -b run.sp`, against 31.1 s in section 1, and the spec step took 1,473 s against 760 s. At a unit of 60.2 s the projection of section 4 becomes 137 minutes of CPU for the runs, 69 minutes on two cores, which is over the 60 minutes before anything else is counted. On such a host the plan's budget holds only if the unit comes down by half or the runs are cut. The device tables take 3.7 minutes of the plan's 6 minutes for tables, sizing, netlists and layout.
+This run was made on another machine than the runs of sections 1 to 3, a 2.0 GHz AMD EPYC host, on which the link decks run about twice as slowly. The prbs240k deck of ff_cold from this run took 60.2 s of CPU when run again alone with `/usr/bin/time taskset -c 3 ngspice -b run.sp`, against 31.1 s in section 1, and the spec step took 1,473 s against 760 s. At a unit of 60.2 s the projection of section 4 becomes 137 minutes of CPU for the runs, 69 minutes on two cores, which is over the 60 minutes before anything else is counted. On such a host the plan's budget holds only if the unit comes down by half or the runs are cut. The device tables take 3.7 minutes of the plan's 6 minutes for tables, sizing, netlists and layout.
