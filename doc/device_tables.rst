@@ -181,8 +181,9 @@ The largest error, at both corners, is an n-channel device 0.3 V above
 threshold with w = 1.64 um and l = 0.66 um. The n-channel model changes its
 current per um of width sharply where W L is near 1.2 um2 (at w = 2 um for
 l = 0.6 um and at w = 1.2 um for l = 1 um), and no fixed width grid follows
-that bend at every length. It tells most just above threshold.
-tests/test_lut.py holds two fixed off-grid points at typ 27 °C and ss 125 °C
+that bend at every length. It tells most just above threshold, and
+tests/test_lut.py keeps that point as test_lut_width_bend, an expected
+failure listed in signoff/pending. tests/test_lut.py also holds two fixed off-grid points at typ 27 °C and ss 125 °C
 to 2 % (strong inversion) and 6 % (just above threshold). Below 1 uA the
 drain's junction leakage, which the tables leave out, can exceed the channel
 current.

@@ -380,3 +380,15 @@ def test_interpolation_score_over_drawn_points(tmp_path, corner, temp):
               f"largest {values.max():.2f} %")
         assert values.size >= 50
         assert np.median(values) < 1.0
+
+
+@pytest.mark.xfail(strict=False, reason="the n-channel model bends its current per um of width where W L is "
+                                       "near 1.2 um2, between the grid widths 1.2 um and 3 um; the table "
+                                       "reads about 10 % off just above threshold")
+def test_lut_width_bend(tmp_path):
+    point = {"device": "sg13_hv_nmos", "vgs": 1.22, "vds": 1.35, "vbs": -1.48, "w": 1.64, "l": 0.66}
+    found = deviceop.simulate(tmp_path, "typ", 27.0, [point])[0]
+    table = lut.lookup("sg13_hv_nmos", "typ", 27.0, 1.22, 1.35, -1.48, 1.64, 0.66)
+    _, tolerance = MODERATE
+    assert deviceop.relative(table["id"], found["id"]) < tolerance
+    assert deviceop.relative(table["gm"], found["gm"]) < tolerance
