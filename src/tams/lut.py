@@ -209,12 +209,6 @@ def quantity(vectors, device, name, quantity, path):
     return total
 
 
-def device_vectors(vectors):
-    """Raw vectors with ngspice's i( ) or v( ) taken off device outputs, which it adds by unit."""
-    return {(name[2:-1] if name[:3] in ("i(@", "v(@") and name.endswith(")") else name): values
-            for name, values in vectors.items()}
-
-
 def deck(job, devices, grid):
     """ngspice deck of one job: its lengths and temperatures of one corner."""
     instances, saves = [], []
@@ -252,11 +246,7 @@ def jobs(corners, grid, folder, split):
 
 
 def run(job, devices, grid):
-    job.folder.mkdir(parents=True, exist_ok=True)
-    for stale in job.folder.glob("*.raw"):
-        stale.unlink()
-    (job.folder / "lut.sp").write_text(deck(job, devices, grid))
-    return ngspice.run(job.folder, "lut.sp", TableError)
+    return ngspice.run_deck(job.folder, "lut.sp", deck(job, devices, grid), TableError)
 
 
 def collect(job, devices, grid, values):
@@ -267,7 +257,7 @@ def collect(job, devices, grid, values):
             for index, segment in enumerate(grid.vds):
                 path = job.folder / f"t{temp}_b{bias}_s{index}.raw"
                 gate, drain = np.meshgrid(grid.vgs.values, segment.values)
-                vectors = device_vectors(ngspice.read_raw(path, TableError, sweep="v(v-sweep)"))
+                vectors = ngspice.read_raw(path, TableError, sweep="v(v-sweep)")
                 for node, expected in (("v(gn)", gate.ravel()), ("v(dn)", drain.ravel()),
                                        ("v(bn)", np.full(gate.size, vbs))):
                     found = vectors.get(node)
@@ -452,6 +442,30 @@ def lookup(device, corner, temp, vgs, vds, vbs, w, l, ng=1, folder=FOLDER):
 # Build
 # ------------------------------------------------------------------------------
 
+def prepare(device_names, corners, folder, path):
+    """Devices and folder of a table run, with the old tables of the run removed.
+
+    A run that fails then leaves no table that could pass for its own.
+    """
+    devices = [kit.device(name) for name in device_names]
+    if not devices or len({device.name for device in devices}) != len(devices):
+        raise TableError("give each device once")
+    for corner in corners:
+        kit.corner(corner)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for device in devices:
+        for corner in corners:
+            path(folder, device.name, corner).unlink(missing_ok=True)
+    return devices, folder
+
+
+def raise_failures(failures, what):
+    if failures:
+        more = f" (and {len(failures) - 1} more {what} failed)" if len(failures) > 1 else ""
+        raise TableError(failures[0] + more)
+
+
 @dataclass
 class CornerRun:
     remaining: int
@@ -467,22 +481,12 @@ def build(device_names, corners, grid_path=GRID, folder=FOLDER, workers=None, sp
     A corner whose run fails leaves no table, and the first failure is raised
     after every job has ended.
     """
-    devices = [kit.device(name) for name in device_names]
-    if not devices or len({device.name for device in devices}) != len(devices):
-        raise TableError("give each device once")
-    if len({device.library for device in devices}) != 1:
-        raise TableError("devices of one table run must share their corner library")
-    for corner in corners:
-        kit.corner(corner)
     grid = read_grid(grid_path)
-    for device in devices:
-        check_grid(grid, device, grid_path)
-
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for device in devices:
-        for corner in corners:
-            table_path(folder, device.name, corner).unlink(missing_ok=True)
+    for name in device_names:
+        check_grid(grid, kit.device(name), grid_path)
+    if len({kit.device(name).library for name in device_names}) > 1:
+        raise TableError("devices of one table run must share their corner library")
+    devices, folder = prepare(device_names, corners, folder, table_path)
 
     planned = jobs(corners, grid, folder / "run", split)
     shape = (len(QUANTITIES),) + tuple(len(grid.axis(name)) for name in AXES)
@@ -527,9 +531,7 @@ def build(device_names, corners, grid_path=GRID, folder=FOLDER, workers=None, sp
         list(pool.map(work, planned))
     wall = time.monotonic() - begin
 
-    failures = [state[corner].failure for corner in corners if state[corner].failure]
-    if failures:
-        raise TableError(failures[0] + (f" (and {len(failures) - 1} more corners failed)" if len(failures) > 1 else ""))
+    raise_failures([state[corner].failure for corner in corners if state[corner].failure], "corners")
     echo(f"tables of {len(devices)} devices at {len(corners)} corners in {wall:.1f} s wall, "
          f"{sum(state[corner].cpu_s for corner in corners):.1f} s CPU")
     return wall
@@ -539,25 +541,35 @@ def cores():
     return len(os.sched_getaffinity(0))
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="tams lut", description="MOS device tables over corner and temperature.")
+def run_options(parser):
+    """Options that every table command shares."""
     parser.add_argument("devices", nargs="+", help="kit device names, such as sg13_hv_nmos")
     parser.add_argument("--corners", default=",".join(kit.CORNERS), help="comma-separated corners (typ,ss,ff,sf,fs)")
-    parser.add_argument("--grid", default=str(GRID), help="grid file (default: the package's lut_grid.toml)")
     parser.add_argument("--out", default=str(FOLDER), help="table folder (default build/luts)")
     parser.add_argument("--jobs", type=int, default=cores(), help="ngspice processes side by side")
-    parser.add_argument("--split", choices=("corner", "length"), default="corner",
-                        help="one process a corner, or one a corner, length and temperature")
-    options = parser.parse_args(argv)
 
+
+def run_command(name, options, build_tables):
+    """Run build_tables(corners) for a table command; one error line and exit 1 on failure."""
     try:
         if options.jobs < 1:
             raise TableError("--jobs must be at least 1")
-        build(options.devices, kit.corners(options.corners), options.grid, options.out, options.jobs, options.split)
+        build_tables(kit.corners(options.corners))
     except (TableError, kit.KitError) as error:
-        print(f"tams lut: {error}", file=sys.stderr)
+        print(f"tams {name}: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="tams lut", description="MOS device tables over corner and temperature.")
+    run_options(parser)
+    parser.add_argument("--grid", default=str(GRID), help="grid file (default: the package's lut_grid.toml)")
+    parser.add_argument("--split", choices=("corner", "length"), default="corner",
+                        help="one process a corner, or one a corner, length and temperature")
+    options = parser.parse_args(argv)
+    return run_command("lut", options, lambda corners: build(options.devices, corners, options.grid, options.out,
+                                                             options.jobs, options.split))
 
 
 if __name__ == "__main__":

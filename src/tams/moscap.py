@@ -40,7 +40,8 @@ def parse_range(text, step, device):
         raise TableError(f"--vgs {text!r} is not a range such as 0:3.3") from None
     if max(abs(start), abs(stop)) > device.vmax + 1e-9:
         raise TableError(f"--vgs {text!r} reaches beyond the {device.vmax:g} V rating of {device.name}")
-    return lut.read_sweep("--vgs", {"start": start, "stop": stop, "step": step}, "tams moscap")
+    return lut.read_sweep("the range", {"start": start, "stop": stop, "step": step},
+                          f"--vgs {text} with --step {step:g}")
 
 
 # ------------------------------------------------------------------------------
@@ -74,17 +75,13 @@ def fit(capacitance):
 
 def build_corner(device, corner, sweep, folder):
     run_folder = folder / "run" / f"moscap_{device.name}_{corner}"
-    run_folder.mkdir(parents=True, exist_ok=True)
-    for stale in run_folder.glob("*.raw"):
-        stale.unlink()
-    (run_folder / "moscap.sp").write_text(deck(device, corner, sweep))
-    usage = ngspice.run(run_folder, "moscap.sp", TableError)
+    usage = ngspice.run_deck(run_folder, "moscap.sp", deck(device, corner, sweep), TableError)
 
     gate = sweep.values
     capacitance = np.empty((len(SHAPES), len(TEMPS), len(gate)))
     for temp in range(len(TEMPS)):
         path = run_folder / f"t{temp}.raw"
-        vectors = lut.device_vectors(ngspice.read_raw(path, TableError, sweep="v(v-sweep)"))
+        vectors = ngspice.read_raw(path, TableError, sweep="v(v-sweep)")
         if "v(g)" not in vectors or vectors["v(g)"].shape != gate.shape or np.abs(vectors["v(g)"] - gate).max() > 1e-6:
             raise TableError(f"{path}: v(g) does not follow the sweep")
         for index in range(len(SHAPES)):
@@ -105,17 +102,8 @@ def build_corner(device, corner, sweep, folder):
 
 
 def build(device_names, corners, vgs, folder=lut.FOLDER, workers=None, step=STEP, echo=print):
-    devices = [kit.device(name) for name in device_names]
-    if not devices or len({device.name for device in devices}) != len(devices):
-        raise TableError("give each device once")
-    for corner in corners:
-        kit.corner(corner)
-    sweeps = {device.name: parse_range(vgs, step, device) for device in devices}
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for device in devices:
-        for corner in corners:
-            table_path(folder, device.name, corner).unlink(missing_ok=True)
+    sweeps = {name: parse_range(vgs, step, kit.device(name)) for name in device_names}
+    devices, folder = lut.prepare(device_names, corners, folder, table_path)
 
     failures, guard = [], threading.Lock()
 
@@ -134,8 +122,7 @@ def build(device_names, corners, vgs, folder=lut.FOLDER, workers=None, step=STEP
     begin = time.monotonic()
     with ThreadPoolExecutor(max_workers=workers) as pool:
         list(pool.map(work, [(device, corner) for device in devices for corner in corners]))
-    if failures:
-        raise TableError(failures[0] + (f" (and {len(failures) - 1} more runs failed)" if len(failures) > 1 else ""))
+    lut.raise_failures(failures, "runs")
     return time.monotonic() - begin
 
 
@@ -185,24 +172,12 @@ def load(device, corner, folder=lut.FOLDER):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="tams moscap", description="C(V) table of a shorted MOS capacitor.")
-    parser.add_argument("devices", nargs="+", help="kit device names, such as sg13_hv_pmos")
+    lut.run_options(parser)
     parser.add_argument("--vgs", required=True, help="polarity-normalised gate range in V, such as 0:3.3")
     parser.add_argument("--step", type=float, default=STEP, help="gate step in V")
-    parser.add_argument("--corners", default=",".join(kit.CORNERS), help="comma-separated corners (typ,ss,ff,sf,fs)")
-    parser.add_argument("--out", default=str(lut.FOLDER), help="table folder (default build/luts)")
-    parser.add_argument("--jobs", type=int, default=lut.cores(), help="ngspice processes side by side")
     options = parser.parse_args(argv)
-
-    try:
-        if options.jobs < 1:
-            raise TableError("--jobs must be at least 1")
-        if not options.step > 0:
-            raise TableError("--step must be positive")
-        build(options.devices, kit.corners(options.corners), options.vgs, options.out, options.jobs, options.step)
-    except (TableError, kit.KitError) as error:
-        print(f"tams moscap: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return lut.run_command("moscap", options, lambda corners: build(options.devices, corners, options.vgs,
+                                                                    options.out, options.jobs, options.step))
 
 
 if __name__ == "__main__":

@@ -30,6 +30,16 @@ class Usage:
     memory_kb: int
 
 
+def run_deck(folder, name, text, error=NgspiceError):
+    """Write a deck into its own run folder, clear the folder's raw files and run it."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("*.raw"):
+        stale.unlink()
+    (folder / name).write_text(text)
+    return run(folder, name, error)
+
+
 def run(folder, deck, error=NgspiceError):
     """Run deck (a file name in folder) in batch mode beside the kit's .spiceinit."""
     folder = Path(folder)
@@ -70,6 +80,8 @@ def read_raw(path, error=NgspiceError, sweep="time"):
     """{vector name: values} of an ngspice binary raw file with one real plot.
 
     The first vector must be named sweep; a time axis must also increase.
+    Device outputs keep their own names (@n.x1.nm1[gm]), without the i( ) or
+    v( ) that ngspice puts round them by unit.
     """
     try:
         blob = Path(path).read_bytes()
@@ -103,7 +115,8 @@ def read_raw(path, error=NgspiceError, sweep="time"):
         words = line.split()
         if len(words) < 3 or words[0] != str(len(names)):
             raise error(f"{path}: garbled variable line {line.strip()!r}")
-        names.append(words[1].lower())
+        name = words[1].lower()
+        names.append(name[2:-1] if name[:3] in ("i(@", "v(@") and name.endswith(")") else name)
     if names[0] != sweep:
         raise error(f"{path}: first variable is {names[0]}, not {sweep}")
 
