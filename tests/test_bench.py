@@ -36,10 +36,14 @@ def test_envelope_steps_at_changed_bits_only():
                       (4 * period, 2.5), (4 * period + 100e-9, 2.8)]
 
 
-def test_deck_runs_half_a_bit_past_the_last_bit():
-    deck = (ROOT / "designs/askdemod/benches/prbs240k.sp").read_text()
+# A latency of up to a bit still leaves the last decision inside the run.
+@pytest.mark.parametrize("name", list(bench.LINKS))
+def test_deck_runs_one_and_a_half_bits_past_the_last_bit(name):
+    link = bench.LINKS[name]
+    count = len(read_pattern(ROOT / link.pattern))
+    deck = (ROOT / "designs/askdemod/benches" / f"{name}.sp").read_text()
     stop = float(re.search(r"(?m)^\.tran \S+ (\S+)", deck)[1])
-    assert stop == pytest.approx(64.5 / 240e3, rel=1e-9)
+    assert stop == pytest.approx((count + 1.5) / link.rate, rel=1e-9)
 
 
 def test_stress_is_judged_after_the_decks_ramp():
@@ -141,8 +145,8 @@ def test_width_run_after_bit_4():
 # Long space run at a hot, fast crossing
 # ------------------------------------------------------------------------------
 
-@pytest.mark.xfail(strict=False, reason="bias droops through M9 during a long space at ff, 3.3 V, 125 C, "
-                                        "and OUT reads a false mark after about 220 us of idle (miss:idle_space_ff_hot)")
+# bias still droops through M9 here, but shaper stays below the driver's
+# upper threshold for the 60 spaces of the case.
 def test_idle_space_ff_hot(tmp_path):
     run_deck("idle_space", tmp_path, "mos_ff", 125)
     time, out, vdd, idd, iin = link.read_data(tmp_path / "link.txt")

@@ -105,7 +105,7 @@ def test_deck_takes_the_run_section_of_the_trial():
     assert ".include cells.spice" in lines
     assert ".option chgtol=1e-13" in lines
     assert not any(line.startswith(".option xmu") for line in lines)
-    assert [line for line in lines if line.startswith(".tran")] == [".tran 7.5e-09 0.00026875"]
+    assert [line for line in lines if line.startswith(".tran")] == [".tran 7.5e-09 0.0002729166667"]
     assert lines[lines.index("run") + 1] == "rusage all"
     assert lines[-2:] == [".param vdd=3.3", ".end"]
 
@@ -116,7 +116,7 @@ def test_reference_deck():
     assert ".option reltol=0.0001" in lines
     assert ".option xmu=0.3" in lines
     assert not any(line.startswith(".option chgtol") for line in lines)
-    assert [line for line in lines if line.startswith(".tran")] == [".tran 1e-09 0.00026875"]
+    assert [line for line in lines if line.startswith(".tran")] == [".tran 1e-09 0.0002729166667"]
 
 
 def test_deck_without_run_section_fails():

@@ -79,7 +79,7 @@ def test_driver_matches(tmp_path):
 def test_driver_width_change_fails(tmp_path):
     spice = tmp_path / "spice"
     spice.mkdir()
-    text, count = re.subn(r"(?m)^(XMN3 .* )w=1u ", r"\1w=1.2u ", (BUILD / "spice" / f"{CELL}.spice").read_text())
+    text, count = re.subn(r"(?m)^(XMN3 .* )w=0.5u ", r"\1w=0.6u ", (BUILD / "spice" / f"{CELL}.spice").read_text())
     assert count == 1
     (spice / f"{CELL}.spice").write_text(text)
 
@@ -87,7 +87,7 @@ def test_driver_width_change_fails(tmp_path):
 
     assert result.returncode == 1
     assert f"lvs-klayout: {CELL} FAIL, netlists do not match" in result.stdout
-    assert re.search(r"device \S+ / MN3: MatchWithWarning \(W=1 / W=1\.2\)", result.stdout), result.stdout
+    assert re.search(r"device \S+ / MN3: MatchWithWarning \(W=0\.5 / W=0\.6\)", result.stdout), result.stdout
 
 
 def test_missing_netlist_fails(tmp_path):

@@ -18,9 +18,9 @@ SIZES  = sizes.read(DESIGN / "sizes.toml")
 
 PORTS = {
     "askdemod":           ["in", "out", "vdd", "vss"],
-    "askdemod_rectifier": ["in", "env", "vdd", "vss"],
+    "askdemod_rectifier": ["in", "env", "vdd", "vss", "vssi"],
     "askdemod_shaper":    ["env", "shaper", "vdd", "vss"],
-    "askdemod_driver":    ["shaper", "out", "vdd", "vss"],
+    "askdemod_driver":    ["shaper", "out", "vdd", "vss", "vssi"],
 }
 LEAVES = ["askdemod_rectifier", "askdemod_shaper", "askdemod_driver"]
 
@@ -32,7 +32,7 @@ NETS = {
         "M6":  "vdd nb rect vss",
         "M7":  "rect nb vss vss",
         "M8":  "nb nb vss vss",
-        "M12": "nb vss vdd vdd",
+        "M12": "nb vssi vdd vdd",
         "M2":  "vdd rect env vss",
         "M14": "vss env vss vss",
         "M15": "env nb vss vss",
@@ -46,14 +46,17 @@ NETS = {
         "M10": "loop bias vss vss",
     },
     "askdemod_driver": {
-        "MP1": "p1 shaper vdd vdd",
-        "MP2": "drv shaper p1 vdd",
-        "MPF": "vss drv p1 vdd",
-        "MN2": "drv shaper n1 vss",
-        "MN1": "n1 shaper vss vss",
-        "MNF": "vdd drv n1 vss",
-        "MP3": "out drv vdd vdd",
-        "MN3": "out drv vss vss",
+        "MRP": "vddi vssi vdd vdd",
+        "MB":  "vssi vssi vddi vddi",
+        "MRN": "vssi vddi vss vss",
+        "MP1": "p1 shaper vddi vddi",
+        "MP2": "drv shaper p1 vddi",
+        "MPF": "vss drv p1 vddi",
+        "MN1": "drv shaper vss vss",
+        "MP3": "pm p1 vdd vdd",
+        "MP4": "out vssi pm vdd",
+        "MN4": "out vddi nm vss",
+        "MN3": "nm drv vss vss",
     },
 }
 SCALE  = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
@@ -140,9 +143,9 @@ def test_hierarchy():
     cards = subcircuits("askdemod")["askdemod"]["cards"]
 
     assert sorted(cards) == sorted([
-        ["Xrectifier", "in", "env", "vdd", "vss", "askdemod_rectifier"],
+        ["Xrectifier", "in", "env", "vdd", "vss", "vssi", "askdemod_rectifier"],
         ["Xshaper", "env", "shaper", "vdd", "vss", "askdemod_shaper"],
-        ["Xdriver", "shaper", "out", "vdd", "vss", "askdemod_driver"],
+        ["Xdriver", "shaper", "out", "vdd", "vss", "vssi", "askdemod_driver"],
     ])
 
 
@@ -170,7 +173,7 @@ def test_sizes_rewrites(design, capsys):
 
     assert code == 0, error
     assert "w=9u" not in schematic.read_text()
-    assert re.search(r"name=MP2\n(?:.*\n)*?w=2u\n", schematic.read_text())
+    assert re.search(r"name=MP2\n(?:[^}\n]*\n)*?w=0\.3u\n", schematic.read_text())
 
 
 def test_sizes_missing_key(design, capsys):

@@ -34,8 +34,10 @@ KIT_DEFAULTS = Integration(step=5e-9)
 # fine reference of every convergence test
 REFERENCE = Integration(step=1e-9, xmu=0.3, reltol=1e-4)
 
-# 240 kb/s on 13.56 MHz, converged at all five corners (reports/bench_times.md)
-LINK_240K = Integration(step=5e-9, xmu=0.3, chgtol=5e-13, trtol=1)
+# 240 kb/s on 13.56 MHz, converged at all five corners (reports/bench_times.md).
+# With the inner-rail driver a 5 ns step read device_voltage 12 mV low at
+# sf_cold and fs_hot, and the step collapsed in three mismatch samples.
+LINK_240K = Integration(step=2.5e-9, xmu=0.3, chgtol=5e-13, trtol=1)
 
 # idle_space reads a slow leak of bias over 60 spaces. At LINK_240K it missed the
 # false mark that the reference shows at ff, 3.3 V, 125 C; these settings agree.
@@ -127,7 +129,7 @@ def render(name, integration=None):
         reltol=optional(integration.reltol),
         trtol=optional(integration.trtol),
         method=integration.method,
-        stop=f"{(len(bits) + 0.5) * period:.10g}",
+        stop=f"{(len(bits) + 1.5) * period:.10g}",
         judged_from=f"{3 * period:.10g}",
         judged_to=f"{len(bits) * period:.10g}",
         width_from=f"{(width_bits(bits)[0] - 1.5) * period:.10g}",

@@ -22,9 +22,12 @@ proc at {cell name} {
     return [list [+ $x $x0] [+ $y $y0]]
 }
 
+# getcell puts the lower left corner of the cell's box, not its origin, at
+# the box, so the origin is given back by the cell's own lower left corner.
 proc place {cell x y} {
     set ::origin($cell) [list $x $y]
-    setbox $x $y $x $y
+    lassign [anchor_of $cell lower_left] dx dy
+    setbox [+ $x $dx] [+ $y $dy] [+ $x $dx] [+ $y $dy]
     getcell $cell
 }
 
@@ -43,9 +46,11 @@ place askdemod_driver $driver_x $slot_y
 # of ThickGateOx.
 set tgo_edge  0.27
 set tgo_space 0.86
+set t         $rule(tap)
 
 set outer [max [lindex [at askdemod_rectifier edge] 0] [lindex [at askdemod_driver corner] 0]]
-set shaper_x [+ $outer $tgo_edge $tgo_space $tgo_edge -$rule(nw_tap)]
+set shaper_x [max [+ $outer $tgo_edge $tgo_space $tgo_edge -$rule(nw_tap)] \
+    [+ [lindex [at askdemod_driver well_right] 0] $rule(nw_space)]]
 place askdemod_shaper $shaper_x 0
 
 set gap_x [/ [+ [lindex [at askdemod_rectifier corner] 0] $shaper_x] 2.0]
@@ -62,14 +67,16 @@ path m2 [list $x0 $y0 $gap_x $y0 $gap_x $y1 $x1 $y1]
 # vdd
 # ------------------------------------------------------------------------------
 
-lassign [at askdemod_rectifier vdd_rail] x0 y0
-lassign [at askdemod_driver vdd_rail] x1 y1
-set turn_x [/ [+ $x0 0.10 $rule(nw_tap) $driver_x] 2.0]
-path m1 [list $x0 $y0 $turn_x $y0 $turn_x $y1 $x1 $y1]
+# The driver's strip tie drops onto the rectifier's band tie, and the
+# driver's rail runs on over the shaper's ring.
+lassign [at askdemod_driver vdd_tap] x y0
+lassign [at askdemod_rectifier vdd_rail] - y1
+vwire m1 $x $y1 $y0
 
 lassign [at askdemod_driver vdd_right] x0 y
-lassign [at askdemod_shaper ring_left] x1
-hwire m1 $y $x0 $x1
+lassign [at askdemod_shaper ring_left] x1 y1
+set ring_y [- $y1 $rule(nw_tap) [/ $t 2.0]]
+path m1 [list $x0 $y $x1 $y $x1 $ring_y]
 
 # ------------------------------------------------------------------------------
 # vss
@@ -82,6 +89,14 @@ hwire m1 $y $x0 $x1 0.18
 lassign [at askdemod_rectifier vss] x0 y0
 lassign [at askdemod_shaper vss] x1 y1
 path m2 [list $x0 $y0 $gap_x $y0 $gap_x $y1 $x1 $y1]
+
+# ------------------------------------------------------------------------------
+# vssi
+# ------------------------------------------------------------------------------
+
+lassign [at askdemod_rectifier vssi] x0 y
+lassign [at askdemod_driver vssi] x1
+hwire m2 $y $x0 $x1
 
 # ------------------------------------------------------------------------------
 # shaper

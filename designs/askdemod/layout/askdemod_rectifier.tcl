@@ -131,12 +131,6 @@ lassign [sd M14 2] x
 vwire m1 $x [lindex [sd_box M14 2] 1] [+ $strap_y 0.13]
 hwire m1 $strap_y [- [lindex [sd M14 1] 0] 0.13] [+ $x 0.13]
 
-# M12 gate on a Metal2 jumper from the M8 source
-lassign [sd M8 1] x
-lassign [gate M12 bottom] - y
-vwire m2 $x $vss_y $y
-via1 $x $vss_y
-via1 $x $y
 
 # exit at the right edge
 set exit_y [+ $cap_bottom 2.50]
@@ -156,6 +150,16 @@ vwire m1 $x $y $nb_y
 lassign [sd M12 0] x y
 set x [- $x 0.14]
 vwire m1 $x $nb_y [lindex [sd_box M12 0] 3]
+
+# ------------------------------------------------------------------------------
+# vssi
+# ------------------------------------------------------------------------------
+
+# M12 gate leaves on Metal2 near its right end, clear of the source contact
+lassign [gate M12 bottom] x vssi_y
+set vssi_x [+ $x [gate_reach M12] -0.35]
+via1 $vssi_x $vssi_y
+rect m2 [- $vssi_x 0.15] [- $vssi_y 0.15] [+ $vssi_x 0.35] [+ $vssi_y 0.15]
 
 # ------------------------------------------------------------------------------
 # vdd
@@ -201,6 +205,7 @@ pin env m2 [- $right 0.15] $env_exit_y 2
 lassign [sd M6 0] x y
 pin vdd m1 $x [/ [+ $y $vdd_low] 2.0] 3
 pin vss m2 [- $right 0.15] $exit_y 4
+pin vssi m2 $vssi_x $vssi_y 5
 
 anchor edge      $m14_right 0
 anchor vdd_rail  [- $band_right $rule(nw_tap) $rule(cont_act) -$rule(cont_m1) 0.10] $vdd_y

@@ -124,6 +124,7 @@ proc cell_end {} {
     gds write [file join $::build gds $::cell.gds]
     set bbox [cell_bbox]
     anchor corner [lindex $bbox 2] [lindex $bbox 3]
+    anchor lower_left [lindex $bbox 0] [lindex $bbox 1]
     set file [open [file join $::build layout $::cell.anchors.tcl] w]
     dict for {name point} $::anchors {
         puts $file [list dict set cell_anchors $::cell $name $point]

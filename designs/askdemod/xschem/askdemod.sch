@@ -17,6 +17,8 @@ N 510 0 540 0 {lab=shaper}
 N 740 0 770 0 {lab=out}
 N 640 -110 640 -80 {lab=vdd}
 N 640 80 640 110 {lab=vss}
+N 40 80 40 110 {lab=vssi}
+N 680 80 680 110 {lab=vssi}
 C {devices/ipin.sym} -300 -140 0 0 {name=p1 lab=in}
 C {devices/opin.sym} -260 -100 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} -260 -60 0 0 {name=p3 lab=vdd}
@@ -25,6 +27,7 @@ C {devices/lab_pin.sym} -130 0 0 0 {name=l1 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 130 0 0 1 {name=l2 sig_type=std_logic lab=env}
 C {devices/lab_pin.sym} 0 -110 3 0 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 110 1 0 {name=l4 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 40 110 1 0 {name=l13 sig_type=std_logic lab=vssi}
 C {askdemod_rectifier.sym} 0 0 0 0 {name=Xrectifier}
 C {devices/lab_pin.sym} 190 0 0 0 {name=l5 sig_type=std_logic lab=env}
 C {devices/lab_pin.sym} 450 0 0 1 {name=l6 sig_type=std_logic lab=shaper}
@@ -35,4 +38,5 @@ C {devices/lab_pin.sym} 510 0 0 0 {name=l9 sig_type=std_logic lab=shaper}
 C {devices/lab_pin.sym} 770 0 0 1 {name=l10 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 640 -110 3 0 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 640 110 1 0 {name=l12 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 680 110 1 0 {name=l14 sig_type=std_logic lab=vssi}
 C {askdemod_driver.sym} 640 0 0 0 {name=Xdriver}

@@ -25,7 +25,7 @@ N 830 -100 860 -100 {lab=nb}
 N 900 -160 900 -130 {lab=nb}
 N 900 -70 900 -40 {lab=vss}
 N 900 -100 930 -100 {lab=vss}
-N -50 160 -20 160 {lab=vss}
+N -50 160 -20 160 {lab=vssi}
 N 20 100 20 130 {lab=vdd}
 N 20 190 20 220 {lab=nb}
 N 20 160 50 160 {lab=vdd}
@@ -45,6 +45,7 @@ C {devices/ipin.sym} -300 -140 0 0 {name=p1 lab=in}
 C {devices/opin.sym} -260 -100 0 0 {name=p2 lab=env}
 C {devices/iopin.sym} -260 -60 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} -260 -20 0 0 {name=p4 lab=vss}
+C {devices/ipin.sym} -300 20 0 0 {name=p5 lab=vssi}
 C {devices/lab_pin.sym} -50 -100 0 0 {name=l1 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 20 -160 3 0 {name=l2 sig_type=std_logic lab=rect}
 C {devices/lab_pin.sym} 20 -40 1 0 {name=l3 sig_type=std_logic lab=rect}
@@ -105,7 +106,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -50 160 0 0 {name=l21 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -50 160 0 0 {name=l21 sig_type=std_logic lab=vssi}
 C {devices/lab_pin.sym} 20 100 3 0 {name=l22 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 220 1 0 {name=l23 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 50 160 0 1 {name=l24 sig_type=std_logic lab=vdd}

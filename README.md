@@ -14,6 +14,8 @@ Two commands are used, from the root of a clone. Either one first creates the vi
 | `make luts` | builds the device tables and the MOS capacitor tables into build/luts/ |
 | `make test` | builds all of these and runs the tests (pytest, then `signoff run`) |
 
+The `tams` command is installed into the virtual environment, not onto the system's PATH, so after `make` (or any of the commands above) it is run from the root of the clone as `.venv/bin/tams`, for example `.venv/bin/tams --help`, or `.venv/bin/tams lookup sg13_hv_nmos --corner typ --temp 27 --vgs 1.2 --vds 1.2 --w 1 --l 0.6` once `make luts` has written the tables. After `source .venv/bin/activate`, or with `export PATH=$PWD/.venv/bin:$PATH`, it is found as `tams`, and `python3` is the environment's own, which the `python3 -m tams.*` commands below need.
+
 `make test` also runs `make lvs-klayout`, which compares every built GDS with its netlist through the kit's KLayout LVS deck, because `signoff` compares with Magic and netgen only. `.ci/run` installs what CI uses, runs `make test` and prints signoff/pending, the list of items not yet met.
 
 ## 2 Layout of the repository
