@@ -36,20 +36,23 @@ the test or run that covers it.
    * - 2
      - During a space, bias is held only by the charge on M11. At ff, 3.3 V
        and 125 °C the leakage of M9, whose gate sits on the shaper's low
-       level of about 0.2 V, discharges bias at 74 mV/ms at first and faster
-       as M3 turns on. After about 220 us of continuous space, OUT reads a
-       false mark. At the other 125 °C combinations the drift stays below
-       6 mV/ms over 250 us, and prbs64 (at most six spaces in a row) passes
-       everywhere.
-     - serious for a link that idles at space; none for the specified
-       patterns
-     - Still open, after the attempts listed in section 2. A longer M9
-       slows the drift but does not stop its growth, and gating M9 from OUT
-       stops the drift but leaves no M10 length that also passes prbs64 at
-       every corner. The specification states no longest space run.
-     - tests/test_bench.py::test_idle_space_ff_hot (xfail), the
-       idle_space deck (7 marks, 60 spaces, 8 data bits), and the row
-       miss:idle_space_ff_hot in signoff/pending.
+       level of about 0.3 V, discharges bias, at 74 mV/ms at first and
+       faster as M3 turns on. With the driver of commit b8c6b04 OUT read a
+       false mark after about 220 us of continuous space. With the redrawn
+       driver of section 4.2 the droop is slower and shaper stays below the
+       driver's upper threshold for the 60 spaces of the case, so the case
+       passes, but the drift is not stopped. At the other 125 °C
+       combinations the drift stays below 6 mV/ms over 250 us, and prbs64
+       (at most six spaces in a row) passes everywhere.
+     - serious for a link that idles at space longer than the case; none
+       for the specified patterns
+     - Mended for the 60 spaces of the case by the redrawn driver, not at
+       its cause. A longer M9 slows the drift but does not stop its growth,
+       and gating M9 from OUT stops the drift but leaves no M10 length that
+       also passes prbs64 at every corner (section 2). The specification
+       states no longest space run.
+     - tests/test_bench.py::test_idle_space_ff_hot and the idle_space deck
+       (7 marks, 60 spaces, 8 data bits).
 
 2 Runs
 ======
@@ -75,6 +78,46 @@ netlist of commit b8c6b04 at four corners, one ngspice run each.
    * - ss, 3.0 V, 125 °C
      - +0.7 mV/ms
      - low throughout
+
+The deck was run again at ff, 3.3 V and 125 °C on the xschem netlists of
+commit 5a7a0a2 and of the redrawn driver (section 4.2), one ngspice run each
+with shaper and bias saved. The peak of shaper over the bit before each time
+and the mean of bias are given in the following table. The driver's upper
+threshold, read as the level of shaper where OUT rises, is 0.93 V to 1.00 V
+before and 0.79 V to 0.97 V after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time into the run
+     - shaper, 5a7a0a2
+     - bias, 5a7a0a2
+     - shaper, redrawn
+     - bias, redrawn
+   * - 50 us
+     - 0.282 V
+     - 1.128 V
+     - 0.274 V
+     - 1.122 V
+   * - 200 us
+     - 0.338 V
+     - 1.115 V
+     - 0.317 V
+     - 1.111 V
+   * - 260 us
+     - 0.491 V
+     - 1.093 V
+     - 0.364 V
+     - 1.101 V
+   * - 279 us (end of the space)
+     - 1.591 V (false mark)
+     - 1.030 V
+     - 0.401 V
+     - 1.095 V
+
+With the redrawn driver the case reads no error and a first valid bit of 2.
+The drift still grows over the space, so a longer run of spaces is expected
+to fail in the same way.
 
 The attempts at a fix were run with the same deck at ff, 3.3 V and 125 °C,
 and with prbs240k on the schematic, and none was adopted.
@@ -168,40 +211,46 @@ correctly.
 
 A constant carrier of 2.5 V peak cannot be told from one of 2.8 V peak without
 an absolute reference, so only a preset of bias at power-up can pass both
-start_space and the opening marks of prbs64 and start_mark3. The attempts
-below were run on the xschem netlist with the start_space and start_mark3
-decks, and with the first 16 bits of prbs64 (seven marks first). The preset
-sources are ideal elements of the study decks, not part of the cell.
+start_space and the opening marks of prbs64 and start_mark3. Three presets
+were tried on the xschem netlist of commit 5a7a0a2 with the start_space and
+start_mark3 decks and with the first 16 bits of prbs64 (seven marks first),
+each with ``signoff sim designs/askdemod/benches/attempts/attempts.toml`` at the
+five corners. The preset sources are ideal elements of the study decks in
+designs/askdemod/benches/attempts/, not part of the cell. Each attempt is
+recorded with its deck, command and figures at every corner in
+reports/attempts/, and the results are summarised in the following table.
 
 .. list-table::
    :header-rows: 1
    :widths: 30 70
 
    * - Preset of bias
-     - Result (bit errors and first valid bit)
-   * - Initial charge only, 0.95 V to 1.2 V on M11 at t = 0
-     - During the supply ramp the drain of M5 is forward biased into its
-       well (env is still low), and bias falls to between 0.81 V and 0.94 V
-       within 0.2 us. start_space still fails at ss_hot and fs_hot for
-       every preset.
-   * - Ideal source through 1 kOhm, held until 3 us, swept from 0.90 V to
-       1.20 V
-     - start_space passes from 0.95 V up at typ, ss_hot and ff_cold, from
-       0.90 V at sf_cold and from 0.975 V at fs_hot. Every pattern fails
-       above 1.05 V at typ, 1.075 V at ss_hot, 1.025 V at ff_cold and
-       sf_cold, and 1.10 V at fs_hot, where marks read as spaces and the loop
-       never recovers, because bias is only corrected while OUT is high. The
-       window common to all corners is 0.975 V to 1.025 V.
-   * - The rectifier's own reference nb (0.99 V to 1.14 V over the corners),
-       copied by an ideal buffer and held until 3 us
-     - start_space fails at ff_cold, sf_cold and fs_hot, and start_mark3 at
-       ff_cold and sf_cold. At typ the latency of start_space grew to 2.4 us,
-       so the run ended before its last decision and could not be judged.
-       Only ss_hot passes both.
+     - Result (start_space bit errors and first valid bit)
+   * - Initial charge only, 0.95 V to 1.20 V on bias at t = 0
+       (start_space_initial_charge.md)
+     - During the supply ramp bias falls to between 0.72 V and 1.00 V
+       within 0.2 us, and to 0.91 V (ss_hot) and 0.93 V (fs_hot) by 3 us
+       whatever the preset. start_space passes at ff_cold and sf_cold for
+       every preset and at typ from 1.10 V, and fails at ss_hot and fs_hot
+       (3, 8) for every preset.
+   * - Ideal source through 1 kOhm, held until 3 us, swept from 0.900 V to
+       1.200 V in 25 mV steps (start_space_held_preset.md)
+     - All three patterns pass from 0.925 V to 1.050 V at typ, 0.950 V to
+       1.075 V at ss_hot, 0.925 V to 1.025 V at ff_cold, up to 1.025 V at
+       sf_cold and from 1.000 V to 1.100 V at fs_hot. Above the window marks
+       read as spaces and the loop never recovers, because bias is only
+       corrected while OUT is high. The window common to all corners is
+       1.000 V to 1.025 V.
+   * - The rectifier's own reference nb (0.94 V to 1.10 V at 3 us over the
+       corners), copied by an ideal buffer and held until 3 us
+       (start_space_nb_preset.md)
+     - start_space passes at typ and ss_hot (0, 2) and fails at ff_cold
+       (5, 17), sf_cold (3, 17) and fs_hot (3, 8). start_mark3 and prbs16
+       also fail at sf_cold.
 
-A supply-ratio preset cannot serve either: the window needs between 0.296 and
+A supply-ratio preset cannot serve either: the window needs between 0.303 and
 0.311 of VDD at the 3.3 V corners and between 0.317 and 0.342 at the 3.0 V
-corners. The common window of 50 mV is narrower than the spread of any
+corners. The common window of 25 mV is narrower than the spread of any
 reference that this all-MOS cell can hold over the five corners, so
 start_space_errors and start_space_first_valid_bit stay open with their
 figures.
@@ -210,10 +259,15 @@ figures.
 -----------------
 
 tams.stress reads the devices that ngspice simulated from its expanded
-listing and judges every MOS device after the supply ramp. The figures of
-prbs240k on the extracted netlist, from ``signoff sim signoff/askdemod.toml
-prbs240k --samples 0`` at the converged settings of the bench, are given in
-the following table, beside those of the 1 ns reference run by tams.converge.
+listing and judges every MOS device after the supply ramp.
+
+4.2.1 Driver of commit 5a7a0a2
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The figures of prbs240k on the extracted netlist of the earlier driver, from
+``signoff sim signoff/askdemod.toml prbs240k --samples 0`` at the settings of
+the bench at the time (5 ns step), are given in the following table, beside
+those of the 1 ns reference run by tams.converge.
 
 .. list-table::
    :header-rows: 1
@@ -291,14 +345,159 @@ typ, ss_hot, ff_cold, sf_cold, fs_hot.
      - clean; idd 4.8 uA to 12.1 uA, VOL and VOH 4 % to 6 % inside the rails,
        latency up to 413 ns
 
-The last change meets the row on the xschem netlist, but only at the limit:
-3.300 V is M12 and the three rail devices, each with its gate on one supply
-and its source on the other, and the gates of MP1 and MP2 keep only 4 mV to
-their wells when shaper bottoms out at sf_cold at 3.3 V. It was not drawn, so
-it has not been run on the extracted netlist, where the 1 mV supply bounce
-seen at M12 would exceed the limit again unless those gates move to the
-inner rails. device_voltage stays open until the redrawn driver is signed
-off.
+The last change met the row on the xschem netlist, but only at the limit:
+3.300 V was M12 and the three rail devices, each with its gate on one supply
+and its source on the other. It was not drawn.
+
+4.2.2 Redrawn driver
+^^^^^^^^^^^^^^^^^^^^
+
+The redrawn driver keeps every gate off the far supply. Two inner rails are
+made from a current that flows from VDD to VSS through three devices: MRP
+(0.3/1.5, gate on vssi) gives vddi, the diode-connected bleeder MB (0.3/4)
+sets the current, and MRN (0.3/2.5, gate on vddi) gives vssi. On the xschem
+netlist vddi sits 0.25 V to 0.30 V below VDD and vssi 0.12 V to 0.18 V above
+VSS over the corners. The Schmitt inverter is reduced to five devices: MP1
+and MP2 (0.3/3) in series from vddi, MN1 (1/0.6) to VSS, and the feedback
+device MPF (0.3/0.5) from p1 to VSS with its gate on drv. No node of the
+inverter is held by a weak device alone, so the gate-drain kicks that took n1
+and drv past the rails are gone with n1. OUT is driven by MP3 (gate on p1)
+and MN3 (gate on drv) through the cascodes MP4 (gate on vssi) and MN4 (gate
+on vddi), 0.5/0.5 and 0.5/0.6, so no device of the output stage sees a full
+supply between two terminals. The rectifier's bias device M12 has its gate on
+vssi instead of VSS.
+
+The devices with a gate on vssi and a well on VDD (MP4, MRP and M12) set the
+driver's stress at VDD minus the height of vssi. The driver is drawn as a cell
+of 18.48 um by 6.94 um. MP3, MP4 and MRP sit in a strip over the rectifier's
+vdd band, whose well they share. The well of vddi, which holds MP1, MP2, MPF
+and MB, keeps 1.8 um (NW.b1) from it and from the shaper's guard ring, which
+moved 0.74 um to the right. The bounding box of askdemod grew from 1530.0 um2
+to 1543.7 um2. DRC, LVS (Magic and netgen, and the kit's KLayout deck) and
+extraction pass.
+
+The figures below are those of ``signoff run signoff/askdemod.toml`` on the
+extracted netlist, before on a fresh clone of commit 5a7a0a2 and after on the
+tree of commit 71da82f, with prbs240k at its new settings (section 4.3). The
+device that gives the largest voltage after the redraw is named in the last
+column. A second draw of the 40 samples, ``signoff sim signoff/askdemod.toml
+prbs240k --seed 20270101``, read 3.157 V to 3.164 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - device_voltage_v, before
+     - device_voltage_v, after
+     - Device and terminal pair, after
+   * - typ
+     - 3.334
+     - 3.161
+     - MP4, ``|VGB|``
+   * - ss_hot
+     - 3.029
+     - 2.969
+     - rectifier M1, ``|VGB|`` (gate on IN)
+   * - ff_cold
+     - 3.341
+     - 3.174
+     - MP4, ``|VGB|``
+   * - sf_cold
+     - 3.063
+     - 3.024
+     - rectifier M1, ``|VGB|``
+   * - fs_hot
+     - 3.331
+     - 3.172
+     - rectifier M2, ``|VGD|`` (gate on rect, drain on VDD)
+   * - ss_hot at 3.3 V
+     - 3.329
+     - 3.184
+     - rectifier M2, ``|VGD|``
+   * - sf_cold at 3.3 V
+     - 3.343
+     - 3.160
+     - MP4, ``|VGB|``
+   * - 40 samples at typ
+     - 3.331 to 3.336
+     - 3.158 to 3.166
+     - MP4, ``|VGB|``
+
+The largest figure after the redraw, 3.184 V, is in the rectifier, not in the
+driver, and every figure keeps at least 66 mV to the target of 3.25 V.
+junction_forward_bias reads at most 0.059 V (ff_cold) at the corners, 0.049 V
+at 3.3 V and 0.049 V in the samples. The supply current doubles, because the
+inner rails draw a standing current, and the latency falls by 2 % to 10 %, as
+the following table shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - idd_ua, before
+     - idd_ua, after
+     - latency_ns, before
+     - latency_ns, after
+   * - typ
+     - 4.42
+     - 9.05
+     - 237.3
+     - 229.3
+   * - ss_hot
+     - 2.58
+     - 5.14
+     - 374.8
+     - 367.0
+   * - ff_cold
+     - 6.25
+     - 12.72
+     - 183.2
+     - 165.5
+   * - sf_cold
+     - 4.35
+     - 9.49
+     - 213.4
+     - 202.9
+   * - fs_hot
+     - 3.68
+     - 6.93
+     - 339.3
+     - 327.6
+   * - ss_hot at 3.3 V
+     - 3.28
+     - 6.36
+     - 338.4
+     - 329.3
+   * - sf_cold at 3.3 V
+     - 5.68
+     - 11.82
+     - 196.5
+     - 188.4
+
+Every other row stays met at every corner and in the 40 samples: no bit
+error, VOL at most 0.023 % and VOH at least 99.996 % of VDD, width error at
+most 4.3 % of a bit, first valid bit 2, and start_mark3 read from bit 2.
+
+Several drawings of the rails were run on the xschem netlist before this one
+and rejected. A tap of M12's gate on a split M8 started slowly and forward
+biased junctions by up to 0.33 V. The six-device Schmitt inverter on the
+inner rails let the crowbar current of MNF collapse vddi and disturbed nb by
+0.1 V through vssi. Rails of four devices with bleeders from the outer rails
+had a second stable state with the driver off. A longer MP1 kicked p1 past the
+rails again. A capacitor between vddi and vssi coupled the sag of vddi into
+vssi, which raised M12 to 3.33 V. Rails made stiffer with MRP 0.3/1 stopped
+ngspice with a time step too small at the rectifier's node rect.
+
+4.3 Bench settings after the redraw
+-----------------------------------
+
+With the redrawn driver, prbs240k at its earlier settings (5 ns step, xmu 0.3,
+chgtol 5e-13, trtol 1) no longer converged on device_voltage_v at sf_cold and
+fs_hot (12 mV from the reference, against 10 mV allowed), and three of the
+40 samples stopped with a time step too small at shaper, where the Schmitt
+inverter switches. With a 2.5 ns step and the other settings kept, the bench
+converged at all five corners and every sample ran to the end. The runs and
+their cost are given in reports/bench_times.md, section 2.1.
 
 5 Findings of the plan's review
 ===============================
@@ -331,8 +530,9 @@ each, with the test or run that keeps each fixed and whether it exists yet.
      - The negative half-wave on IN could overstress devices and forward-bias
        junctions unseen.
      - Built. prbs240k prints forward_bias_v and device_voltage_v from
-       tams.stress at every corner. junction_forward_bias is met;
-       device_voltage is open (section 4.2).
+       tams.stress at every corner. junction_forward_bias and
+       device_voltage are met, also at 3.3 V and in the 40 samples (section
+       4.2.2).
      - tests/test_stress.py (values just past and just under 0.3 V and
        3.3 V, the largest of two in both orders, a node not saved, a garbled
        listing, a damaged raw file), and
@@ -341,7 +541,8 @@ each, with the test or run that keeps each fixed and whether it exists yet.
    * - R3
      - The corners ran above the 3.3 V rating of the sg13_hv devices.
      - Built. The 3.3 V corners run at 3.3 V.
-     - The device_voltage row at every corner, open (section 4.2).
+     - The device_voltage row at every corner and device_voltage_3v3, both
+       met (section 4.2.2).
    * - R4
      - The start-up row was met by the power-up state.
      - Built. The start_space and start_mark3 benches are run at every
@@ -397,3 +598,40 @@ each, with the test or run that keeps each fixed and whether it exists yet.
      - tests/test_netlists.py::test_sizes and
        tests/test_layout.py::test_no_size_typed. The fault
        m3_cut_to_m4_width is not planted yet.
+
+6 Findings of the review of the driver repair
+=============================================
+
+The findings of the review of the driver repair that this work has built are
+listed below with the rows and runs that keep them fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 20 48
+
+   * - No.
+     - Finding
+     - State
+     - Test or run
+   * - R17
+     - The worst device stress was simulated in every CI run and never
+       judged: device_voltage was judged at the five locked corners only,
+       and not in the runs at 3.3 V or in the 40 samples.
+     - Built. The locked rows device_voltage_3v3 and
+       junction_forward_bias_3v3 (ss_hot and sf_cold at 3.3 V) and
+       device_voltage_mc and junction_forward_bias_mc (40 samples) are
+       judged on the runs that CI already made. All four are met with the
+       redrawn driver (section 4.2.2).
+     - The four rows and device_voltage in every ``signoff run
+       signoff/askdemod.toml``. A whole run leaves 47 prbs240k run folders
+       (five corners, ss_hot and sf_cold at 3.3 V, 40 samples at typ), on a
+       fresh clone of commit 5a7a0a2 before the rows and with them after, so
+       the rows added no run.
+   * - R18
+     - tams.link had no data for a latency above half a bit, because the
+       decks stopped half a bit after the last bit.
+     - In part. Every deck that tams.bench writes stops one and a half bits
+       after the last bit, as the lock's header states. The latency cases
+       and prbs1m2 come with the stretch benches.
+     - tests/test_bench.py::test_deck_runs_one_and_a_half_bits_past_the_last_bit,
+       for every bench.

@@ -2,21 +2,24 @@
 
 ## 1 Cost of one prbs240k run
 
-One prbs240k run on the extracted netlist (parasitics "rc", 27 transistors, 226 wire resistors, 147 capacitors) costs 26.8 s to 31.1 s of CPU, with ff_cold the slowest corner. The figures below were measured on the decks that `signoff sim signoff/askdemod.toml prbs240k --samples 0` wrote from the tree of commit e2151cc, with the bench settings of section 2, run again with `/usr/bin/time taskset -c N ngspice -b run.sp` two at a time on two cores of an otherwise quiet 8-core machine, with signoff's own .spiceinit. Each run includes the device listing, the save list written by tams.stress and the 41 MB raw file of the stress nodes.
+One prbs240k run on the extracted netlist of the inner-rail driver (parasitics "rc", 30 transistors) at the bench's 2.5 ns step costs 66.7 s to 70.6 s of CPU on this host. The figures below were measured on the decks that `signoff run signoff/askdemod.toml` wrote from the tree of commit 71da82f, run again with `/usr/bin/time taskset -c N ngspice -b run.sp` two at a time on two cores of an otherwise quiet 8-core machine, with signoff's own .spiceinit. Each run includes the device listing, the save list written by tams.stress and the raw file of the stress nodes, and every deck runs to 65.5 bits (section 2.1).
 
 | Run | CPU time, s |
 |---|---|
-| ff_cold | 31.1 |
-| sf_cold | 30.8 |
-| typ | 28.7 |
-| fs_hot | 27.1 |
-| ss_hot | 27.1 |
+| typ | 70.6 |
+| fs_hot | 70.3 |
+| ff_cold | 69.1 |
+| sf_cold | 68.1 |
+| ss_hot | 66.7 |
 
-The target of 30 s at the slowest corner is missed by 1.1 s. The settings of commit a2f3271 (chgtol = 1e-12, no trtol) cost 29.1 s at ff_cold, but their stress figures did not converge (section 2), and no cheaper setting that converged on every figure was found. The history of the cost is the following.
+The same deck of ff_cold at the earlier 5 ns step took 42.7 s on the same cores, so the 2.5 ns step costs 1.62 times as much. This host is of the slower kind that reports/ci_budget.md, section 5, describes, on which the 5 ns deck of commit 5ca221f took 60.2 s; the figures of commit e2151cc below were taken on the faster kind.
+
+The cost at commit e2151cc, with the earlier driver and the 5 ns step, was 26.8 s to 31.1 s, with ff_cold the slowest corner, against a target of 30 s. The settings of commit a2f3271 (chgtol = 1e-12, no trtol) cost 29.1 s at ff_cold, but their stress figures did not converge (section 2), and no cheaper setting that converged on every figure was found. The history of the cost is the following.
 
 - A `.meas` line in a deck that also has a `.control` section makes batch ngspice run the transient a second time after the control section ends, so every CPU figure before commit 7edc3ad (88 to 106 s in askdemod v0, 91.1 s and 56.3 s at the opening of the bench repair) counted two transients. The measurements now run as `meas` commands in the control section, after `run`.
 - ngspice runs OSDI devices on two OpenMP threads unless `num_threads` is set. signoff sets it to 1, and the deck now sets it itself for runs outside signoff.
 - With ngspice's default charge tolerance (1e-14 C) a single run at ff_cold took 44.4 s, with 23,275 of 92,053 time points rejected. At chgtol = 1e-12 no point is rejected and the run took 29.1 s, but the trapezoidal rule then rings on OUT's edges by up to 75 mV, which the stress figures read. chgtol = 5e-13 with trtol = 1 resolves those edges at 55,795 points, 3,628 of them rejected, for 31.1 s.
+- With the inner-rail driver the 5 ns step no longer converged on device_voltage_v, and the step collapsed in three of the 40 mismatch samples (section 2.1). The step was halved to 2.5 ns, at 109,400 points with at most 57 rejected.
 
 ## 2 Convergence
 
@@ -24,22 +27,37 @@ The settings of each bench were converged against the fine reference of 1 ns max
 
 ### 2.1 prbs240k
 
-The chosen settings (5 ns maximum step, xmu = 0.3, chgtol = 5e-13, trtol = 1, LINK_240K in tams.bench) were run at every corner with `python3 -m tams.converge prbs240k --runs build/signoff/askdemod.sim.prbs240k/spec/prbs240k --corners ff_cold,typ,ss_hot,sf_cold,fs_hot --jobs 5 --out build/converge_stress`, on the decks and extracted netlists that `signoff sim` wrote from the same layout (tams.converge renders each deck's run section at the settings under test), which gave the following table. Other runs shared the machine, so the CPU times are higher than those of section 1.
+The chosen settings (2.5 ns maximum step, xmu = 0.3, chgtol = 5e-13, trtol = 1, LINK_240K in tams.bench) were run at every corner with `python3 -m tams.converge prbs240k --runs RUNS --corners ff_cold,typ,ss_hot,sf_cold,fs_hot --jobs 5 --out build/converge_new`, where RUNS holds the run folders that `signoff run signoff/askdemod.toml` wrote from the tree of commit 71da82f (tams.converge renders each deck's run section at the settings under test). The reference runs were made in the same folder by the first call of the trials below, on the same extracted netlist, and reused. Other runs shared the machine, so the CPU times are higher than those of section 1.
 
 | Corner | Settings | CPU s | Points | Rejected | bit_errors | first_valid_bit | idd_ua | latency_ns | iin_peak_ua | vol_pct | width_error_pct | forward_bias_v | device_voltage_v |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ff_cold | bench | 31.7 | 55,795 | 3,628 | 0 | 2 | 6.251 | 183.2 | 59.53 | 0.0040 | 0.855 | 0.0560 | 3.341 |
-| ff_cold | reference | 174.5 | 304,775 | 44,933 | 0 | 2 | 6.279 | 182.5 | 58.32 | 0.0048 | 0.821 | 0.0586 | 3.348 |
-| typ | bench | 29.1 | 54,819 | 822 | 0 | 2 | 4.418 | 237.3 | 56.44 | 0.0170 | 0.515 | 0.0452 | 3.334 |
-| typ | reference | 160.8 | 293,840 | 43,759 | 0 | 2 | 4.438 | 237.5 | 55.55 | 0.0174 | 0.646 | 0.0468 | 3.341 |
-| ss_hot | bench | 28.5 | 54,220 | 161 | 0 | 1 | 2.579 | 374.8 | 53.24 | 0.0050 | 3.673 | 0.0342 | 3.029 |
-| ss_hot | reference | 136.8 | 279,201 | 23,819 | 0 | 1 | 2.589 | 375.1 | 52.78 | 0.0059 | 3.687 | 0.0345 | 3.034 |
-| sf_cold | bench | 32.6 | 55,521 | 3,835 | 0 | 2 | 4.354 | 213.4 | 57.13 | 0.0114 | 1.057 | 0.0627 | 3.063 |
-| sf_cold | reference | 162.1 | 304,799 | 44,477 | 0 | 2 | 4.355 | 210.0 | 56.11 | 0.0163 | 1.111 | 0.0707 | 3.070 |
-| fs_hot | bench | 28.3 | 54,338 | 201 | 0 | 1 | 3.676 | 339.3 | 55.44 | 0.0074 | 3.974 | 0.0356 | 3.331 |
-| fs_hot | reference | 140.5 | 278,557 | 19,473 | 0 | 1 | 3.680 | 336.8 | 54.75 | 0.0047 | 4.165 | 0.0389 | 3.338 |
+| ff_cold | bench | 67.1 | 109,408 | 57 | 0 | 2 | 12.72 | 165.5 | 58.43 | 0.0223 | 0.576 | 0.0590 | 3.174 |
+| ff_cold | reference | 230.2 | 309,341 | 43,501 | 0 | 2 | 12.74 | 166.5 | 58.23 | 0.0224 | 0.610 | 0.0601 | 3.175 |
+| typ | bench | 65.8 | 109,384 | 50 | 0 | 2 | 9.048 | 229.3 | 55.65 | 0.0100 | 0.819 | 0.0472 | 3.161 |
+| typ | reference | 220.0 | 298,144 | 40,748 | 0 | 2 | 9.061 | 229.6 | 55.48 | 0.0112 | 0.856 | 0.0478 | 3.164 |
+| ss_hot | bench | 64.0 | 109,347 | 14 | 0 | 2 | 5.144 | 367.0 | 52.88 | 0.0066 | 3.703 | 0.0355 | 2.969 |
+| ss_hot | reference | 194.3 | 283,923 | 22,822 | 0 | 2 | 5.151 | 366.3 | 52.73 | 0.0069 | 3.726 | 0.0355 | 2.970 |
+| sf_cold | bench | 66.9 | 109,390 | 57 | 0 | 2 | 9.490 | 202.9 | 56.17 | 0.0228 | 1.245 | 0.0462 | 3.024 |
+| sf_cold | reference | 225.8 | 310,268 | 45,225 | 0 | 2 | 9.501 | 203.0 | 56.02 | 0.0228 | 1.218 | 0.0472 | 3.029 |
+| fs_hot | bench | 64.2 | 109,359 | 34 | 0 | 2 | 6.929 | 327.6 | 54.84 | 0.0092 | 4.305 | 0.0398 | 3.172 |
+| fs_hot | reference | 189.9 | 283,330 | 22,742 | 0 | 2 | 6.939 | 326.4 | 54.69 | 0.0096 | 4.292 | 0.0406 | 3.181 |
 
-Every corner converged. The largest differences are 1.6 % in latency_ns (sf_cold), 2.1 % in iin_peak_ua (ff_cold), 0.19 % of a bit in width_error_pct (fs_hot), 8.0 mV in forward_bias_v (sf_cold) and 7.1 mV in device_voltage_v (ff_cold). voh_pct is 99.999 % or more in every run.
+Every corner converged. The largest differences are 0.58 % in latency_ns (ff_cold), 0.34 % in iin_peak_ua (ff_cold), 0.036 % of a bit in width_error_pct (typ), 1.1 mV in forward_bias_v (ff_cold) and 8.5 mV in device_voltage_v (fs_hot). voh_pct is 99.996 % or more in every run. All 40 mismatch samples of `signoff run signoff/askdemod.toml` and of `signoff sim signoff/askdemod.toml prbs240k --seed 20270101` ran to the end at these settings.
+
+The settings of the earlier driver (5 ns, xmu = 0.3, chgtol = 5e-13, trtol = 1) did not converge on the inner-rail driver, and three of the 40 samples of a whole signoff run (typ samples 2, 16 and 31) stopped with a time step too small at the shaper node while the Schmitt inverter switched. The trials below were run with `python3 -m tams.converge prbs240k ... --trial SETTINGS` on the same run folders, at all five corners, up to eight runs sharing the machine. The three stopped samples were run again alone at some of the settings, from their own decks.
+
+| Trial | CPU s at ff_cold | Verdict | Samples 2, 16 and 31 |
+|---|---|---|---|
+| 5 ns, xmu 0.3, chgtol 5e-13, trtol 1 (earlier LINK_240K) | 44.2 | device_voltage_v 12.4 mV apart at sf_cold, 12.0 mV at fs_hot | stopped |
+| 5 ns, xmu 0.3, chgtol 5e-13 | 47.3 | latency_ns 3.4 % apart at ff_cold; device_voltage_v 112 mV apart at sf_cold | ran to the end |
+| 5 ns, xmu 0.3, chgtol 1e-13 | 45.8 | latency_ns 4.1 % apart at ff_cold; device_voltage_v 17 mV apart at sf_cold | not run |
+| 5 ns, xmu 0.3, chgtol 5e-13, trtol 1, reltol 1e-4 | not finished | stopped after the 2.5 ns trial had converged | samples 2 and 16 ran to the end, at 1.6 and 2.0 times the CPU of 2.5 ns |
+| 4 ns, xmu 0.3, chgtol 5e-13, trtol 1 | 46.1 | device_voltage_v 11.5 mV apart at sf_cold | not run |
+| 3.5 ns, xmu 0.3, chgtol 5e-13, trtol 1 | 50.1 | device_voltage_v 14.1 mV apart at fs_hot | not run |
+| 3 ns, xmu 0.3, chgtol 5e-13, trtol 1 | 66.2 | device_voltage_v 11.6 mV apart at fs_hot | ran to the end |
+| 2.5 ns, xmu 0.3, chgtol 5e-13, trtol 1 | 80.3 | converged at all five corners | ran to the end |
+
+Sample 2 also ran to the end at 5 ns with method = gear, with xmu = 0.5 or with trtol = 7 in place of the earlier settings; itl4 = 40 did not help. Those settings were not held to the pass rule.
 
 The earlier settings (chgtol = 1e-12 without trtol) converged on every link figure (the table of commit a333559) but not on the stress figures: device_voltage_v was 45 mV to 65 mV above the reference at ff_cold, typ, ss_hot and fs_hot, and forward_bias_v up to 42 mV above it. The trials below were run with `python3 -m tams.converge prbs240k ... --trial SETTINGS`. The first block was run at commits 7edc3ad and a2f3271 on link figures only, the second in this work on every figure. Up to fifteen runs shared the machine, so CPU times compare only within a block. Each failure is given against the reference.
 
@@ -74,13 +92,13 @@ idle_space (7 marks, 60 spaces, 8 data bits) runs only in pytest, on the xschem 
 |---|---|---|---|---|---|
 | reference (1 ns, reltol 1e-4) | 4 | 69 | 3.760 | 267.5 | 56.46 |
 | 5 ns, xmu 0.3, chgtol 1e-12 | 4 | 69 | 3.733 | 271.9 | 57.25 |
-| 5 ns, xmu 0.3, chgtol 5e-13, trtol 1 (LINK_240K) | 0 | 1 | 3.601 | 265.3 | 57.27 |
+| 5 ns, xmu 0.3, chgtol 5e-13, trtol 1 (LINK_240K before the inner-rail driver) | 0 | 1 | 3.601 | 265.3 | 57.27 |
 
-At LINK_240K the run missed the false mark that the reference shows, and its supply current was 4.2 % low, so idle_space keeps the earlier settings (IDLE_240K in tams.bench), which agree with the reference on the counts and within 1.6 % on the currents and the latency. Its width error (366 % against 398 % of a bit) compares two broken pulses and was not held to the rule. The false mark itself is case 2 of the Design review of askdemod.
+At those settings the run missed the false mark that the reference shows, and its supply current was 4.2 % low, so idle_space keeps the earlier settings (IDLE_240K in tams.bench), which agree with the reference on the counts and within 1.6 % on the currents and the latency. Its width error (366 % against 398 % of a bit) compares two broken pulses and was not held to the rule. The false mark itself is case 2 of the Design review of askdemod.
 
 ### 2.3 start_space and start_mark3
 
-The 16-bit start-up benches judge their latency on the few edges from bit 4, and at LINK_240K it was 2.0 % (start_space, ff_cold) to 4.1 % (start_mark3, fs_hot) away from the reference. With the kit's charge tolerance and truncation factor (5 ns, xmu = 0.3, START_240K in tams.bench) both converged at every corner, with `python3 -m tams.converge start_space --runs build/signoff/askdemod.sim.start_space/spec/start_space --corners ff_cold,typ,ss_hot,sf_cold,fs_hot --out build/converge_stress --trial step=5e-9,xmu=0.3` and the same for start_mark3. A 2.5 ns step with the settings of LINK_240K also converged, at about 13 % more CPU. ngspice's own damping (xmu = 0.5) failed at every corner, with iin_peak_ua up to five times the reference. Every bit_errors and first_valid_bit figure equalled the reference's: start_space printed 3 errors and first valid bit 8 at every corner, start_mark3 no error and first valid bit 1 or 2.
+The 16-bit start-up benches judge their latency on the few edges from bit 4, and at the 5 ns settings of LINK_240K before the inner-rail driver it was 2.0 % (start_space, ff_cold) to 4.1 % (start_mark3, fs_hot) away from the reference. With the kit's charge tolerance and truncation factor (5 ns, xmu = 0.3, START_240K in tams.bench) both converged at every corner, with `python3 -m tams.converge start_space --runs build/signoff/askdemod.sim.start_space/spec/start_space --corners ff_cold,typ,ss_hot,sf_cold,fs_hot --out build/converge_stress --trial step=5e-9,xmu=0.3` and the same for start_mark3. A 2.5 ns step with the other settings of LINK_240K (the present LINK_240K) also converged, at about 13 % more CPU. ngspice's own damping (xmu = 0.5) failed at every corner, with iin_peak_ua up to five times the reference. Every bit_errors and first_valid_bit figure equalled the reference's: start_space printed 3 errors and first valid bit 8 at every corner, start_mark3 no error and first valid bit 1 or 2.
 
 ## 3 Whole run on two cores
 
