@@ -378,7 +378,8 @@ extraction pass.
 
 The figures below are those of ``signoff run signoff/askdemod.toml`` on the
 extracted netlist, before on a fresh clone of commit 5a7a0a2 and after on the
-tree of commit 71da82f, with prbs240k at its new settings (section 4.3). The
+tree of commit 71da82f, each with prbs240k at its own settings (5 ns before,
+2.5 ns after, section 4.3). The
 device that gives the largest voltage after the redraw is named in the last
 column. A second draw of the 40 samples, ``signoff sim signoff/askdemod.toml
 prbs240k --seed 20270101``, read 3.157 V to 3.164 V.
