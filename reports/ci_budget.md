@@ -70,3 +70,16 @@ The device tables were added to CI with `make luts`. `bash .ci/run` was run on a
 | Whole run | 1,871 |
 
 This run was made on another machine than the runs of sections 1 to 3, a 2.0 GHz AMD EPYC host, on which the link decks run about twice as slowly. The prbs240k deck of ff_cold from this run took 60.2 s of CPU when run again alone with `/usr/bin/time taskset -c 3 ngspice -b run.sp`, against 31.1 s in section 1, and the spec step took 1,473 s against 760 s. At a unit of 60.2 s the projection of section 4 becomes 137 minutes of CPU for the runs, 69 minutes on two cores, which is over the 60 minutes before anything else is counted. On such a host the plan's budget holds only if the unit comes down by half or the runs are cut. The device tables take 3.7 minutes of the plan's 6 minutes for tables, sizing, netlists and layout.
+
+## 6 Run with the inner-rail driver
+
+The inner-rail driver doubled the cost of a prbs240k run, because the bench's step went from 5 ns to 2.5 ns (reports/bench_times.md, sections 1 and 2.1). `bash .ci/run` was run on a fresh clone of commit 326f995, with an empty HOME, an environment cleared to PATH, PDK_ROOT and PYTHON_EXE, and restricted to two cores with `taskset -c 0,1`, on the slower host of section 5. It took 32 min 2 s of wall time (1,922 s, with 3,619 s of user CPU), passed 268 tests with the one expected xfail, and ended with SIGNOFF OPEN and exit 0. Its sign-off left 47 prbs240k run folders, as before the redraw. Its parts are given in the following table.
+
+| Step | Wall time, s |
+|---|---|
+| pytest (268 tests) | 81 |
+| signoff spec, 57 runs | 1,681 |
+| everything else (virtual environment, device tables, netlists, layout, KLayout LVS, signoff lock, drc, lvs and pex) | 160 |
+| Whole run | 1,922 |
+
+On this host the unit is now 69.1 s (prbs240k at ff_cold, two runs at a time on two cores), against 42.7 s for the same deck at the 5 ns step. The 47 prbs240k runs alone take 54 minutes of CPU, 27 minutes on two cores. If the plan's other 90 units (section 4) keep the cost of the 5 ns unit, they add 64 minutes of CPU, 32 minutes on two cores, so the plan's runs are projected at about 59 minutes on two cores and the whole run, with the other steps as measured here, at about 63 minutes, over the 60. The preamplifier's runs and the stretch benches therefore need fewer runs or cheaper settings than the plan gives, and the projection holds only for today's run of 32 minutes.
