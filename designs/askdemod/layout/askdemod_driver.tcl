@@ -21,9 +21,9 @@ set band_well_right -0.62
 set band_well_top    4.59
 set band_tap_y       3.81
 
-set nmos_bottom 0.77
+set nmos_bottom [+ $t $gap]
 set well_left   [+ $band_well_right $rule(nw_space)]
-set row1_bottom [+ $nmos_bottom 1.0 $rule(nw_nact) $rule(nw_nact)]
+set row1_bottom [+ $nmos_bottom [* 2 [half_width MN1]] $rule(nw_nact) $rule(nw_nact)]
 set well_bottom [- $row1_bottom $rule(nw_nact)]
 set row2_bottom [+ $row1_bottom 1.04]
 set row3_bottom [+ $row2_bottom 1.05]
