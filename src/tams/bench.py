@@ -39,8 +39,9 @@ REFERENCE = Integration(step=1e-9, xmu=0.3, reltol=1e-4)
 # sf_cold and fs_hot, and the step collapsed in three mismatch samples.
 LINK_240K = Integration(step=2.5e-9, xmu=0.3, chgtol=5e-13, trtol=1)
 
-# idle_space reads a slow leak of bias over 60 spaces. At LINK_240K it missed the
-# false mark that the reference shows at ff, 3.3 V, 125 C; these settings agree.
+# idle_space reads a slow leak of bias over 60 spaces. The 5 ns settings of
+# prbs240k missed a false mark that the reference showed at ff, 3.3 V, 125 C
+# with the earlier driver; these settings agreed.
 IDLE_240K = Integration(step=5e-9, xmu=0.3, chgtol=1e-12)
 
 # The 16-bit start-up benches judge their latency on a few edges, which needs

@@ -131,7 +131,6 @@ lassign [sd M14 2] x
 vwire m1 $x [lindex [sd_box M14 2] 1] [+ $strap_y 0.13]
 hwire m1 $strap_y [- [lindex [sd M14 1] 0] 0.13] [+ $x 0.13]
 
-
 # exit at the right edge
 set exit_y [+ $cap_bottom 2.50]
 lassign [sd M14 2] x
