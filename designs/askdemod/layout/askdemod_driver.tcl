@@ -247,11 +247,12 @@ path m2 [list $xg $yg $drv_x $yg $drv_x $y]
 # pm, nm and out
 # ------------------------------------------------------------------------------
 
-foreach {upper lower} {MP3 MP4 MN4 MN3} {
-    lassign [sd $upper [expr {$upper eq "MP3" ? 0 : 1}]] x0 y
-    lassign [sd $lower [expr {$lower eq "MP4" ? 1 : 0}]] x1
-    hwire m1 $y $x0 $x1 0.16
-}
+lassign [sd MP3 0] x0 y
+lassign [sd MP4 1] x1
+hwire m1 $y $x0 $x1 0.16
+lassign [sd MN4 1] x0 y
+lassign [sd MN3 0] x1
+hwire m1 $y $x0 $x1 0.16
 
 # MP4 drain down past the band tie, across to the cell edge and down to MN4
 set out_y [+ $band_tap_y 0.42]

@@ -7,7 +7,6 @@ import sys
 from pathlib import Path
 
 from tams import bench
-from tams.prbs import read_pattern
 
 HERE = Path(__file__).resolve().parent
 
@@ -83,7 +82,6 @@ def substitute(text, pattern, replacement):
 def deck(attempt, pattern):
     link = bench.LINKS[pattern]
     period = 1 / link.rate
-    count = len(read_pattern(bench.ROOT / link.pattern))
     title, preset = PRESETS[attempt]
     text = bench.render(pattern)
 
@@ -100,10 +98,6 @@ def deck(attempt, pattern):
     # preset section ahead of the run
     section = f"{RULE}\n* {title}\n{RULE}\n\n{preset}\n"
     text = substitute(text, rf"^(?={re.escape(RULE)}\n\* Run\n)", section)
-
-    # The run ends one and a half bits after the last bit, so a latency of up
-    # to a bit still leaves the last decision inside the data.
-    text = substitute(text, r"^(\.tran \S+) \S+$", rf"\1 {(count + 1.5) * period:.10g}")
 
     # bias and nb probes
     text = substitute(text, r"^save v\(out\) v\(vdd\) i\(vvdd\) i\(vin\)$",
