@@ -13,7 +13,7 @@ MAGICRC  := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 DESIGN   := designs/askdemod
 CELLS    := askdemod_driver askdemod_shaper askdemod_rectifier askdemod
 
-.PHONY: all luts netlists layout signoff test lvs-klayout clean
+.PHONY: all luts footprints netlists layout signoff test lvs-klayout clean
 
 all: signoff
 
@@ -44,8 +44,21 @@ luts: build/luts/stamp
 build/luts/stamp: $(VENV) $(LUT_SOURCE)
 	rm -f $@
 	tams lut sg13_hv_nmos sg13_hv_pmos --corners $(CORNERS)
-	tams moscap sg13_hv_pmos --vgs 0:3.3 --corners $(CORNERS)
+	tams moscap sg13_hv_pmos --vgs=-3.3:3.3 --corners $(CORNERS)
 	touch $@
+
+# ------------------------------------------------------------------------------
+# Device footprints
+# ------------------------------------------------------------------------------
+
+# The table is committed. Magic exits with 0 even when the script fails, so
+# the table is checked for.
+FOOTPRINTS := src/tams/data/footprints.csv
+
+footprints:
+	rm -f $(FOOTPRINTS)
+	FOOTPRINTS_OUT=$(CURDIR)/$(FOOTPRINTS) magic -dnull -noconsole -rcfile $(MAGICRC) src/tams/footprints.tcl < /dev/null
+	test -s $(FOOTPRINTS) || { echo "no footprint table"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Netlists

@@ -53,6 +53,26 @@ the test or run that covers it.
        states no longest space run.
      - tests/test_bench.py::test_idle_space_ff_hot and the idle_space deck
        (7 marks, 60 spaces, 8 data bits).
+   * - 3
+     - Equation (7) takes the carrier ripple on bias as the capacitive
+       divider C_gs3 / (C_gs3 + C_M11), with M5 as a high impedance. On a
+       mark M5 carries the loop's current, and shaper follows env through
+       M3 (a gain of about 1.65 at 13.56 MHz), so the conductance of M5
+       from shaper, the second term of equation (5), carries the ripple.
+       At typ, 27 °C on a 2.0 V mark the AC transfer from env to bias is
+       0.095 at the carrier, the divider of the tables 0.0041 and the bare
+       form of the paper 0.0034, 23 and 28 times low (section 7.3).
+     - moderate: M11 sized for a ripple target from equation (7) would be
+       far too small
+     - The sizer must size M11 from equation (5) in full, which
+       tams.size.divider solves with the table values of each device and
+       which lies within 9 % of AC at 1, 13.56 and 40 MHz.
+     - tests/test_divider.py: test_transfer_against_ac and, on a space
+       where M5 is off, test_divider_against_ac_on_a_space pass;
+       test_divider_against_ac, test_paper_form_against_ac,
+       test_divider_against_ac_with_shaper_held and
+       test_paper_form_against_ac_on_a_space are kept as listed misses
+       (xfail).
 
 2 Runs
 ======
@@ -561,10 +581,17 @@ each, with the test or run that keeps each fixed and whether it exists yet.
        test_slow_bit_4_edge_is_no_short_pulse.
    * - R6
      - The beta_swap fault had nothing to swap.
-     - Not built yet: the equation (4) function comes with the shaper
-       equations.
-     - None yet. Planned: tests/test_equation4.py against an ngspice sweep
-       of the shaper, and the fault beta_swap.
+     - Built. tams.size.askdemod reads the effective strengths
+       2 I / (VGS - VTH)^2 of M3 and M4 from the tables at their own bias on
+       a mark, and equation4 takes them in the order (M3, M4) for both the
+       M4-to-M3 ratio of a target hysteresis and the equation (4)
+       prediction. The sizer's call of it is the line that the fault's
+       patch exchanges (section 7).
+     - tests/test_equation4.py::test_equation4_against_the_sweep at two size
+       sets (M3 nine times stronger than M4, and the reverse) against the
+       shaper sweep deck, with a tolerance of 40 mV against half-changes of
+       142 mV and 130 mV from the exchange, and the fault beta_swap of
+       signoff/askdemod.toml, which signoff lists as caught.
    * - R7
      - CI ran over 60 minutes.
      - Built for the benches that exist.
@@ -573,17 +600,27 @@ each, with the test or run that keeps each fixed and whether it exists yet.
        two-core CI run).
    * - R8
      - W was total width in xschem but per finger in Magic's generator.
-     - In part. sizes.toml holds total W, and the layout script divides it
-       by ng.
+     - Built. sizes.toml holds total W, the layout script divides it by ng,
+       and the footprint table of ``make footprints`` is keyed by total W.
      - tests/test_netlists.py::test_sizes holds the netlists to sizes.toml,
-       and signoff's lvs compares the extracted sizes. The test that draws
-       one device with ng = 4 and holds its extracted width to 1 % is not
-       written yet.
+       and signoff's lvs compares the extracted sizes.
+       tests/test_footprints.py::test_four_fingers_keep_total_width
+       draws the rectifier's M1 (W 20 um in sizes.toml) with ng = 4 through
+       common.tcl's device procedure, and Magic's extraction holds four
+       fingers of 5 um, 20 um in all, within 1 %.
    * - R9
      - The area estimate's error was wider than the margin to the area
        limit.
-     - Not built yet: the estimate comes with the footprints and the sizer.
-     - None yet. Planned: the stretch row area_estimate_error.
+     - In part. tams.area runs each cell's own layout script with the
+       footprints of ``make footprints`` in place of the generator, so the
+       guard ring, the input device's well and the routing channels come
+       from the script. It matches the drawn box of every cell to 0.00 % at
+       the committed sizes and at a second sizing (reports/askdemod_area.md,
+       "Area estimate of askdemod"). The sizer that holds the 4000 um2 limit
+       less this error comes next.
+     - tests/test_area.py (every cell within 1 % at both sizings, a size
+       outside the footprint grid, missing and garbled tables). The stretch
+       row area_estimate_error comes with the sizer's estimate bench.
    * - R10
      - Storing every model output made the tables gigabytes.
      - Built. The tables store id, gm, gds, gmb, cgg, cgs, cgd, vth and vdss
@@ -636,3 +673,46 @@ listed below with the rows and runs that keep them fixed.
        and prbs1m2 come with the stretch benches.
      - tests/test_bench.py::test_deck_runs_one_and_a_half_bits_past_the_last_bit,
        for every bench.
+
+7 Shaper equations
+==================
+
+The shaper's thresholds are solved from equations (1) to (4) with the table
+currents of every device at its own bias (reports/askdemod_shaper.md, "Shaper
+thresholds of askdemod"). The runs below were made at commit COMMIT_A.
+
+7.1 Thresholds
+--------------
+
+On a 1.75 V mark, V_SPH, bias and V_L from the tables lie within 15 mV of the
+shaper sweep deck at every locked corner, and V_L within 5 mV to 14 mV
+(tests/test_equation4.py::test_low_threshold_at_every_locked_corner). On
+each corner's own mark envelope V_L lies 65 mV (ff_cold) to 106 mV (ss_hot)
+above the space envelope, out of an envelope step of about 200 mV.
+
+7.2 Equation (4)
+----------------
+
+Equation (4) with the effective strengths of the tables reads 17.1 mV and
+7.9 mV below the sweep for M3 nine times stronger than M4 and the reverse,
+against half-changes of 141.6 mV and 129.6 mV when the two strengths are
+exchanged. The square-law ratio sqrt(β4/β3) differs from the table ratio by
+up to 35 % at the locked corners, so the sizer uses only the table ratio.
+V_L of equation (2) is where M3 cuts off. With bias held, shaper crosses
+half its high level within 50 mV of the mark, so the decision is made near
+the sampled mark level and ΔV is the step that discharges shaper fully.
+
+7.3 Carrier ripple on bias
+--------------------------
+
+On a 2.0 V mark at typ, 27 °C the AC transfer from env to bias is 0.638,
+0.0953 and 0.0316 at 1, 13.56 and 40 MHz. The capacitive divider of
+equation (7) reads 0.00412 at 13.56 MHz and its bare form 0.00336, because
+M5 conducts on a mark and carries the ripple of shaper onto bias (case 3).
+Equation (5) solved with the table values of every device reads 0.613,
+0.0869 and 0.0309 (tests/test_divider.py::test_transfer_against_ac). On a
+1.55 V space with bias held at 1.02 V, where M5 and M9 are off, the
+capacitive divider of the tables reads 0.00345 against 0.00372 from AC with
+shaper held, 7 % low (test_divider_against_ac_on_a_space), and the bare form
+C_gs3 / (C_gs3 + C_M11) 0.00108, 71 % low, because M3 is below threshold and
+its gate-bulk part couples most.

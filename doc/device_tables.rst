@@ -21,7 +21,7 @@ never committed. The commands are listed below.
      - Result
    * - ``tams lut sg13_hv_nmos sg13_hv_pmos --corners typ,ss,ff,sf,fs``
      - build/luts/DEVICE.CORNER.npz, one a device and corner
-   * - ``tams moscap sg13_hv_pmos --vgs 0:3.3``
+   * - ``tams moscap sg13_hv_pmos --vgs=-3.3:3.3``
      - build/luts/DEVICE.moscap.CORNER.npz
    * - ``tams lookup DEVICE --corner C --temp T --vgs V --vds V --vbs V --w W --l L``
      - one operating point, printed; with ``--moscap`` the gate capacitance
@@ -209,6 +209,10 @@ to the six shapes, and ``tams moscap`` prints the largest of each corner. In
 corners, all of them at -40 °C and at normalised gate voltages from 0.6 V to
 0.7 V, just above threshold.
 
+``make luts`` sweeps the gate from -3.3 V to 3.3 V. M11 has its gate on bias
+and its well on vss, so it works in accumulation at a normalised gate voltage
+of about -1 V, below the 0 V to 3.3 V range of the first tables.
+
 The table was held against the current of an AC simulation of the same
 shorted device at 1 kHz, divided by 2 pi f and the amplitude. The figures
 below were printed by ``python3 -m pytest tests/test_moscap.py -k ac_simulation
@@ -223,6 +227,11 @@ below were printed by ``python3 -m pytest tests/test_moscap.py -k ac_simulation
      - Table
      - AC
      - Difference
+   * - M11, 20 by 10 um, two fingers
+     - typ, 27 °C, -1.2 V (commit COMMIT_A)
+     - 744.49 fF
+     - 743.66 fF
+     - +0.111 %
    * - M11, 20 by 10 um, two fingers
      - typ, 27 °C, 2.3 V
      - 892.97 fF

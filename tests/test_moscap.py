@@ -137,7 +137,8 @@ def test_missing_truncated_or_foreign_table_is_an_error(small, tmp_path):
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("corner, temp, vgs, w, l, ng, tolerance", [
-    ("typ", 27.0, 2.3, 20.0, 10.0, 2, 0.005),    # M11 in inversion
+    ("typ", 27.0, -1.2, 20.0, 10.0, 2, 0.005),   # M11 in accumulation, bias on a mark
+    ("typ", 27.0, 2.3, 20.0, 10.0, 2, 0.005),    # M11's size in inversion
     ("ss", 125.0, 2.3, 20.0, 10.0, 2, 0.005),
     ("typ", 27.0, 0.75, 3.3, 0.7, 1, 0.02),      # just above threshold, where the fit is weakest
 ])
@@ -152,5 +153,5 @@ def test_table_against_an_ac_simulation(tmp_path, corner, temp, vgs, w, l, ng, t
 def test_built_tables_cover_every_corner():
     for corner in kit.CORNERS:
         table = moscap.load("sg13_hv_pmos", corner)
-        assert table.vgs[0] <= 0 and table.vgs[-1] >= 3.3 - 1e-9
+        assert table.vgs[0] <= -3.3 + 1e-9 and table.vgs[-1] >= 3.3 - 1e-9
         assert list(table.temp) == [-40.0, 27.0, 125.0]

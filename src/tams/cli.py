@@ -5,11 +5,24 @@
 import sys
 
 from tams import lookup, lut, moscap
+from tams.size import askdemod
+
+DESIGNS = {"askdemod": askdemod.main}
+
+
+def size(argv):
+    if not argv or argv[0] not in DESIGNS:
+        shown = repr(argv[0]) if argv else "none"
+        print(f"tams size: design {shown} is not one of {', '.join(DESIGNS)}", file=sys.stderr)
+        return 1
+    return DESIGNS[argv[0]](argv[1:])
+
 
 COMMANDS = {
     "lut":    (lut.main, "MOS device tables over corner and temperature"),
     "moscap": (moscap.main, "C(V) table of a shorted MOS capacitor"),
     "lookup": (lookup.main, "one operating point or gate capacitance from the tables"),
+    "size":   (size, "shaper thresholds of a design from the tables (askdemod)"),
 }
 
 

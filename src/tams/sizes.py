@@ -86,6 +86,32 @@ def write_schematic(path, devices):
 
 
 # ------------------------------------------------------------------------------
+# SPICE netlists
+# ------------------------------------------------------------------------------
+
+def write_netlist(text, devices):
+    """A SPICE netlist with w, l, ng and m of each sized instance X<name> replaced."""
+    found = set()
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        name = words[0][1:] if words and words[0][:1] in "Xx" else None
+        if name in devices:
+            device = devices[name]
+            for key, value in (("w", f"{number(device['w'])}u"), ("l", f"{number(device['l'])}u"),
+                               ("ng", str(device["ng"])), ("m", str(device["m"]))):
+                line, count = re.subn(rf"(\s{key}=)\S+", rf"\g<1>{value}", line)
+                if count != 1:
+                    raise SizeError(f"instance {words[0]} has no single {key}= parameter")
+            found.add(name)
+        lines.append(line)
+    missing = sorted(set(devices) - found)
+    if missing:
+        raise SizeError(f"netlist has no instance X{', X'.join(missing)}")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
 # Magic layout scripts
 # ------------------------------------------------------------------------------
 
