@@ -679,7 +679,7 @@ listed below with the rows and runs that keep them fixed.
 
 The shaper's thresholds are solved from equations (1) to (4) with the table
 currents of every device at its own bias (reports/askdemod_shaper.md, "Shaper
-thresholds of askdemod"). The runs below were made at commit COMMIT_A.
+thresholds of askdemod"). The runs below were made at commit dde2980.
 
 7.1 Thresholds
 --------------

@@ -228,7 +228,7 @@ below were printed by ``python3 -m pytest tests/test_moscap.py -k ac_simulation
      - AC
      - Difference
    * - M11, 20 by 10 um, two fingers
-     - typ, 27 °C, -1.2 V (commit COMMIT_A)
+     - typ, 27 °C, -1.2 V (commit dde2980)
      - 744.49 fF
      - 743.66 fF
      - +0.111 %

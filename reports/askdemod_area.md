@@ -19,7 +19,7 @@ Between grid points the footprint is interpolated bilinearly in total W and L. A
 
 ## 2 Calibration on the drawn cells
 
-The table below compares the estimate with the boxes of the GDS in build/gds, made by `make layout` from the same scripts and sizes.toml (every GDS is newer than every layout script and sizes.toml). It was made with `python3 -m tams.area designs/askdemod/sizes.toml --drawn build/gds` at commit COMMIT_A.
+The table below compares the estimate with the boxes of the GDS in build/gds, made by `make layout` from the same scripts and sizes.toml (every GDS is newer than every layout script and sizes.toml). It was made with `python3 -m tams.area designs/askdemod/sizes.toml --drawn build/gds` at commit dde2980.
 
 | Cell | Estimated W x H (um) | Estimated area (um2) | Drawn W x H (um) | Drawn area (um2) | Error (%) |
 |---|---|---|---|---|---|

@@ -6,7 +6,7 @@ The shaper of askdemod is that of "Self-Sampled All-MOS ASK Demodulator for Lowe
 
 The shaper sweep deck (designs/askdemod/benches/shaper_sweep.sp, written by `python3 -m tams.size.sweep --write`) drives env on the shaper alone. It starts from the operating point on a mark, falls at 2 V/us to 0.3 V and rises back. V_L is the envelope at which M3 reaches the threshold that ngspice reports for it, which is the definition of equation (2). Every level is read against the bias of its moment and referred to the bias on the mark, so that the droop of bias over the sweep (printed as droop, a few tens of mV before M3 cuts off) does not enter it. The deck also prints the envelope at which shaper crosses half of V_SPH in each direction.
 
-All figures below were made at commit 8f4c2d1 with the device tables of `make luts`.
+All figures below were made at commit dde2980 with the device tables of `make luts`.
 
 ## 2 Thresholds at the locked corners
 
