@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from tams import kit, lut, moscap, ngspice, sizes
-from tams.size import divider
+from tams.size import askdemod, divider
 
 ROOT    = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "spice" / "askdemod_shaper.spice"
@@ -17,6 +17,7 @@ SIZES   = ROOT / "designs" / "askdemod" / "sizes.toml"
 
 CORNER  = "typ"
 TEMP    = 27.0
+TYPICAL = askdemod.Corner("typ", CORNER, 3.3, TEMP)
 VDD     = 3.3
 ENV     = 2.0     # mark envelope level
 
@@ -121,12 +122,12 @@ def space(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def predicted_space(space):
-    return divider.ripple_divider(sizes.read(SIZES), CORNER, TEMP, space.env, space.bias, space.shaper)
+    return divider.ripple_divider(askdemod.shaper_devices(SIZES), TYPICAL, space.env, space.bias, space.shaper)
 
 
 @pytest.fixture(scope="module")
 def predicted(bench):
-    return divider.ripple_divider(sizes.read(SIZES), CORNER, TEMP, bench.env, bench.bias, bench.shaper)
+    return divider.ripple_divider(askdemod.shaper_devices(SIZES), TYPICAL, bench.env, bench.bias, bench.shaper)
 
 
 def report(label, found, expected):
@@ -138,13 +139,13 @@ def report(label, found, expected):
 # ------------------------------------------------------------------------------
 
 def test_shaper_nodes_and_sizes_follow_the_netlist():
-    devices = sizes.read(SIZES)[divider.CELL]
+    devices = sizes.read(SIZES)[askdemod.CELL]
     found = {}
     for line in NETLIST.read_text().splitlines():
         words = line.split()
         if words and words[0].upper().startswith("XM"):
             found[words[0][1:].upper()] = words[1:]
-    expected = divider.NODES | {divider.CAPACITOR: divider.CAPACITOR_NODES}
+    expected = askdemod.NODES | {askdemod.CAPACITOR: askdemod.CAPACITOR_NODES}
     assert sorted(found) == sorted(expected)
     for name, nodes in expected.items():
         device = devices[name]
@@ -212,17 +213,22 @@ def test_divider_against_ac_with_shaper_held(bench, held, predicted):
     assert predicted.ratio == pytest.approx(held.ripple["carrier"], rel=TOLERANCE)
 
 
-def test_transfer_against_ac(bench, predicted):
+@pytest.mark.parametrize("state", ["mark", "space"])
+def test_transfer_against_ac(request, state):
     """Equation (5) solved with the small-signal values of the tables, against AC.
 
-    At typ, 27 C it read 9 % below AC at the carrier and within 5 % at 1 MHz
-    and 40 MHz. Junction capacitances and the transcapacitances of drain and
-    source are not in the tables and are left out.
+    At typ, 27 C on the mark it read 9 % below AC at the carrier and within 5 %
+    at 1 MHz and 40 MHz, and on the space within 5 % at all three. Junction
+    capacitances and the transcapacitances of drain and source are not in the
+    tables and are left out.
     """
+    found = request.getfixturevalue("predicted" if state == "mark" else "predicted_space")
+    simulated = request.getfixturevalue("bench" if state == "mark" else "space")
     for name, frequency in FREQUENCIES.items():
-        report(f"transfer at {frequency / 1e6:g} MHz", predicted.transfer(frequency), bench.ripple[name])
+        report(f"transfer at {frequency / 1e6:g} MHz on the {state}", found.transfer(frequency),
+               simulated.ripple[name])
     for name, frequency in FREQUENCIES.items():
-        assert predicted.transfer(frequency) == pytest.approx(bench.ripple[name], rel=TOLERANCE), name
+        assert found.transfer(frequency) == pytest.approx(simulated.ripple[name], rel=TOLERANCE), name
 
 
 def test_divider_against_ac_on_a_space(space, space_held, predicted_space):
@@ -248,21 +254,13 @@ def test_paper_form_against_ac_on_a_space(space_held, predicted_space):
     assert predicted_space.paper == pytest.approx(space_held.ripple["carrier"], rel=TOLERANCE)
 
 
-def test_transfer_against_ac_on_a_space(space, predicted_space):
-    for name, frequency in FREQUENCIES.items():
-        report(f"transfer at {frequency / 1e6:g} MHz on a space", predicted_space.transfer(frequency),
-               space.ripple[name])
-    for name, frequency in FREQUENCIES.items():
-        assert predicted_space.transfer(frequency) == pytest.approx(space.ripple[name], rel=TOLERANCE), name
-
-
 # ------------------------------------------------------------------------------
 # Table errors
 # ------------------------------------------------------------------------------
 
 def test_built_tables_cover_the_operating_point(bench):
     """M11 sits in accumulation at a normalised vgs of -bias, which make luts covers."""
-    found = divider.ripple_divider(sizes.read(SIZES), CORNER, TEMP, bench.env, bench.bias, bench.shaper)
+    found = divider.ripple_divider(askdemod.shaper_devices(SIZES), TYPICAL, bench.env, bench.bias, bench.shaper)
     assert 0 < found.ratio < 1
 
 
@@ -273,14 +271,15 @@ def test_built_tables_cover_the_operating_point(bench):
 def test_bias_outside_the_grid_is_an_error(bench, name, value, shown):
     point = {"temp": TEMP, "bias": bench.bias} | {name: value}
     with pytest.raises(lut.TableError, match=shown):
-        divider.ripple_divider(sizes.read(SIZES), CORNER, point["temp"], bench.env, point["bias"], bench.shaper)
+        divider.ripple_divider(askdemod.shaper_devices(SIZES), askdemod.Corner("typ", CORNER, 3.3, point["temp"]),
+                               bench.env, point["bias"], bench.shaper)
 
 
 def test_capacitor_outside_its_grid_is_an_error(bench, tmp_path):
     moscap.build(["sg13_hv_pmos"], [CORNER], "0:3.3", tmp_path, workers=1, echo=lambda line: None)
     link_device_tables(tmp_path)
     with pytest.raises(lut.TableError, match=r"vgs = -1\.\d+ V is outside the C\(V\) grid"):
-        divider.ripple_divider(sizes.read(SIZES), CORNER, TEMP, bench.env, bench.bias, bench.shaper, tmp_path)
+        divider.ripple_divider(askdemod.shaper_devices(SIZES), TYPICAL, bench.env, bench.bias, bench.shaper, tmp_path)
 
 
 @pytest.mark.parametrize("linked, shown", [
@@ -291,4 +290,4 @@ def test_missing_table_is_an_error(bench, tmp_path, linked, shown):
     if linked:
         link_device_tables(tmp_path)
     with pytest.raises(lut.TableError, match=shown):
-        divider.ripple_divider(sizes.read(SIZES), CORNER, TEMP, bench.env, bench.bias, bench.shaper, tmp_path)
+        divider.ripple_divider(askdemod.shaper_devices(SIZES), TYPICAL, bench.env, bench.bias, bench.shaper, tmp_path)

@@ -33,6 +33,17 @@ def magic(script, folder, **environment):
     return done
 
 
+# common.tcl without the sizes of the build, which each script sets itself
+PREAMBLE = """
+rename source source_file
+proc source {{path}} {{
+    if {{[file tail $path] eq "sizes.tcl"}} return
+    uplevel 1 [list source_file $path]
+}}
+source {{{common}}}
+"""
+
+
 # ------------------------------------------------------------------------------
 # Table
 # ------------------------------------------------------------------------------
@@ -69,14 +80,7 @@ def test_grid_points_read_back_exactly():
     assert table.lookup("sg13_hv_pmos", 20, 5, 2) == pytest.approx(values)
 
 
-OFF_GRID = """
-rename source source_file
-proc source {{path}} {{
-    if {{[file tail $path] eq "sizes.tcl"}} return
-    uplevel 1 [list source_file $path]
-}}
-source {{{common}}}
-set index 0
+OFF_GRID = PREAMBLE + """set index 0
 foreach {{model w l ng}} {{{points}}} {{
     set ::cell offgrid[incr index]
     set ::sizes [dict create]
@@ -118,14 +122,7 @@ def test_interpolation_against_drawn_devices(tmp_path):
 # Finger width in Magic (review finding R8)
 # ------------------------------------------------------------------------------
 
-DRAW = """
-rename source source_file
-proc source {{path}} {{
-    if {{[file tail $path] eq "sizes.tcl"}} return
-    uplevel 1 [list source_file $path]
-}}
-source {{{common}}}
-set ::cell fingers
+DRAW = PREAMBLE + """set ::cell fingers
 set ::sizes [dict create]
 dict set ::sizes fingers {name} [dict create model {model} w {w} l {l} ng 4 m 1]
 load fingers

@@ -2,9 +2,11 @@
 # test_size.py   the tams size command
 # ==============================================================================
 
+import re
+
 import pytest
 
-from tams import cli
+from tams import cli, sizes
 from tams.size import askdemod
 
 
@@ -27,3 +29,13 @@ def test_bad_input_is_one_error(capsys, argv, shown):
     assert cli.main(argv) == 1
     error = capsys.readouterr().err
     assert shown in error and len(error.strip().splitlines()) == 1
+
+
+def test_multiplier_keeps_the_finger_width(tmp_path):
+    text, count = re.subn(r"(\[askdemod_shaper\.M3\][^\[]*?\nm\s*=\s*)\d+", r"\g<1>3", askdemod.SIZES.read_text())
+    assert count == 1
+    path = tmp_path / "sizes.toml"
+    path.write_text(text)
+    size = sizes.read(askdemod.SIZES)["askdemod_shaper"]["M3"]
+    tripled = askdemod.shaper_devices(path)["M3"]
+    assert (tripled.w, tripled.ng) == (pytest.approx(3 * size["w"]), 3 * size["ng"])

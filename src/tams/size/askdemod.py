@@ -76,13 +76,26 @@ def locked_corners(path=LIMITS):
 # Devices
 # ------------------------------------------------------------------------------
 
+# Terminals of the shaper's transistors: drain, gate, source, bulk. M3 and M5
+# share a well on env, and M5 conducts from shaper into bias on a mark.
+NODES = {"M3":  ("shaper", "bias", "env", "env"),
+         "M4":  ("shaper", "bias", "vss", "vss"),
+         "M5":  ("bias", "bias", "shaper", "env"),
+         "M9":  ("bias", "shaper", "loop", "vss"),
+         "M10": ("loop", "bias", "vss", "vss")}
+
+# M11, the capacitor on bias, with drain, source and bulk on vss
+CAPACITOR       = "M11"
+CAPACITOR_NODES = ("vss", "bias", "vss", "vss")
+
+
 @dataclass(frozen=True)
 class Device:
     name:  str
     model: str
-    w:     float
+    w:     float      # total over every finger and multiplier
     l:     float
-    ng:    int
+    ng:    int        # fingers over every multiplier
 
     def point(self, corner, vgs, vds, vbs, folder=lut.FOLDER):
         """Table operating point at polarity-normalised voltages."""
@@ -98,11 +111,11 @@ def shaper_devices(path=SIZES):
     except KeyError:
         raise SizingError(f"{path}: holds no {CELL}") from None
     devices = {}
-    for name in ("M3", "M4", "M5", "M9", "M10"):
+    for name in (*NODES, CAPACITOR):
         if name not in cell:
             raise SizingError(f"{path}: {CELL} has no {name}")
         entry = cell[name]
-        devices[name] = Device(name, entry["model"], entry["w"] * entry["m"], entry["l"], entry["ng"])
+        devices[name] = Device(name, entry["model"], entry["w"] * entry["m"], entry["l"], entry["ng"] * entry["m"])
     return devices
 
 
@@ -156,26 +169,33 @@ class Mark:
     points: dict
 
 
-def voltages(env, shaper, bias, loop):
-    """Polarity-normalised (vgs, vds, vbs) of each shaper device.
+def normalised(device, voltages, nodes):
+    """Polarity-normalised (vgs, vds, vbs) of a device on the given nodes."""
+    drain, gate, source, bulk = (voltages[node] for node in nodes)
+    sign = kit.device(device.model).polarity
+    return sign * (gate - source), sign * (drain - source), sign * (bulk - source)
 
-    M3 and M5 share a well on env; M5 conducts from shaper into bias.
+
+def oriented(device, voltages, nodes):
+    """Terminals with drain and source exchanged where the device conducts backwards.
+
+    M5 does so during a space, when bias sits above shaper.
     """
-    return {
-        "M3":  (env - bias, env - shaper, 0.0),
-        "M4":  (bias, shaper, 0.0),
-        "M5":  (shaper - bias, shaper - bias, shaper - env),
-        "M9":  (shaper - loop, bias - loop, -loop),
-        "M10": (bias, loop, 0.0),
-    }
+    drain, gate, source, bulk = nodes
+    if kit.device(device.model).polarity * (voltages[drain] - voltages[source]) < 0:
+        return source, gate, drain, bulk
+    return nodes
 
 
-def operating_points(devices, corner, env, shaper, bias, loop, folder=lut.FOLDER):
-    points = {}
-    for name, (vgs, vds, vbs) in voltages(env, shaper, bias, loop).items():
-        point = devices[name].point(corner, vgs, vds, vbs, folder)
-        points[name] = point | {"vgs": vgs, "vds": vds, "vbs": vbs}
-    return points
+def operating_point(device, corner, voltages, nodes, folder=lut.FOLDER):
+    vgs, vds, vbs = normalised(device, voltages, nodes)
+    return device.point(corner, vgs, vds, vbs, folder) | {"vgs": vgs, "vds": vds, "vbs": vbs}
+
+
+def operating_points(devices, corner, voltages, folder=lut.FOLDER):
+    """{name: table point} of every shaper transistor, and {name: terminals} as biased."""
+    nodes = {name: oriented(devices[name], voltages, terminals) for name, terminals in NODES.items()}
+    return {name: operating_point(devices[name], corner, voltages, nodes[name], folder) for name in NODES}, nodes
 
 
 def mismatch(devices, corner, env, unknowns, folder):
@@ -183,7 +203,8 @@ def mismatch(devices, corner, env, unknowns, folder):
     shaper, bias, loop = unknowns
     if not (0 < loop < bias < shaper < env):
         return np.full(3, 1e3)
-    points = operating_points(devices, corner, env, shaper, bias, loop, folder)
+    voltages = {"env": env, "shaper": shaper, "bias": bias, "loop": loop, "vss": 0.0}
+    points, _ = operating_points(devices, corner, voltages, folder)
     current = {name: point["id"] for name, point in points.items()}
     if min(current.values()) <= 0:
         return np.full(3, 1e3)
@@ -208,7 +229,8 @@ def mark(devices, corner, env, folder=lut.FOLDER):
         raise SizingError(f"shaper at {corner.name} with env = {env:g} V has no balanced operating point "
                           f"(KCL log error {np.abs(residual).max():.2g})")
     shaper, bias, loop = (float(value) for value in solution.x)
-    return Mark(env, shaper, bias, loop, operating_points(devices, corner, env, shaper, bias, loop, folder))
+    voltages = {"env": env, "shaper": shaper, "bias": bias, "loop": loop, "vss": 0.0}
+    return Mark(env, shaper, bias, loop, operating_points(devices, corner, voltages, folder)[0])
 
 
 def cutoff(device, corner, bias, folder=lut.FOLDER):

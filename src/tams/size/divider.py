@@ -8,24 +8,11 @@
 
 import math
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 
-from tams import kit, lut, moscap
-
-CELL = "askdemod_shaper"
-
-# Terminals of the shaper's transistors: drain, gate, source, bulk
-NODES = {"M3":  ("shaper", "bias", "env", "env"),
-         "M4":  ("shaper", "bias", "vss", "vss"),
-         "M5":  ("bias", "bias", "shaper", "env"),
-         "M9":  ("bias", "shaper", "loop", "vss"),
-         "M10": ("loop", "bias", "vss", "vss")}
-
-# M11 has its gate on bias and drain, source and bulk on vss
-CAPACITOR = "M11"
-CAPACITOR_NODES = ("vss", "bias", "vss", "vss")
+from tams import lut, moscap
+from tams.size.askdemod import CAPACITOR, CAPACITOR_NODES, NODES, normalised, operating_point, operating_points
 
 UNKNOWN = ("bias", "shaper", "loop")
 
@@ -96,24 +83,6 @@ class Divider:
         return float(abs(solution[UNKNOWN.index("bias")]))
 
 
-def normalised(model, voltages, nodes):
-    """Polarity-normalised vgs, vds and vbs of a device on the given nodes."""
-    drain, gate, source, bulk = (voltages[node] for node in nodes)
-    sign = kit.device(model).polarity
-    return sign * (gate - source), sign * (drain - source), sign * (bulk - source)
-
-
-def oriented(model, voltages, nodes):
-    """Terminals with drain and source exchanged where the device conducts backwards.
-
-    M5 does so during a space, when bias sits above shaper.
-    """
-    drain, gate, source, bulk = nodes
-    if kit.device(model).polarity * (voltages[drain] - voltages[source]) < 0:
-        return source, gate, drain, bulk
-    return nodes
-
-
 def gate_capacitors(point, nodes):
     """(node, node, C) of the gate's capacitances to source, drain and bulk."""
     drain, gate, source, bulk = nodes
@@ -121,18 +90,12 @@ def gate_capacitors(point, nodes):
             (gate, bulk, point["cgg"] - point["cgs"] - point["cgd"]))
 
 
-def operating_point(device, voltages, nodes, corner, temp, folder):
-    vgs, vds, vbs = normalised(device["model"], voltages, nodes)
-    return lut.lookup(device["model"], corner, temp, vgs, vds, vbs, device["w"] * device["m"], device["l"],
-                      device["ng"] * device["m"], folder)
-
-
-def solve_loop(devices, voltages, corner, temp, folder):
+def solve_loop(devices, corner, voltages, folder):
     """Voltage of loop at which M9 and M10 carry the same current."""
     def excess(loop):
         trial = voltages | {"loop": loop}
-        return (operating_point(devices["M9"], trial, NODES["M9"], corner, temp, folder)["id"]
-                - operating_point(devices["M10"], trial, NODES["M10"], corner, temp, folder)["id"])
+        return (operating_point(devices["M9"], corner, trial, NODES["M9"], folder)["id"]
+                - operating_point(devices["M10"], corner, trial, NODES["M10"], folder)["id"])
 
     # M9 needs a gate at or above its source and M10 a drain at or above vss
     low, high = 0.0, min(voltages["bias"], voltages["shaper"])
@@ -147,25 +110,21 @@ def solve_loop(devices, voltages, corner, temp, folder):
     return (low + high) / 2
 
 
-def ripple_divider(sizes, corner, temp, v_env, v_bias, v_shaper, folder=lut.FOLDER):
-    """Equation (7) divider of the shaper at one operating point (V, C), from the tables in folder.
+def ripple_divider(devices, corner, v_env, v_bias, v_shaper, folder=lut.FOLDER):
+    """Equation (7) divider of the shaper at one operating point, from the tables in folder.
 
-    sizes is the result of tams.sizes.read.
+    devices are those of tams.size.askdemod.shaper_devices, corner one of its Corner.
     """
-    devices = sizes[CELL]
-    folder = Path(folder)
     voltages = {"env": v_env, "bias": v_bias, "shaper": v_shaper, "vss": 0.0}
-    voltages["loop"] = solve_loop(devices, voltages, corner, temp, folder)
-    nodes = {name: oriented(devices[name]["model"], voltages, terminals) for name, terminals in NODES.items()}
-    points = {name: operating_point(devices[name], voltages, nodes[name], corner, temp, folder)
-              for name in NODES}
+    voltages["loop"] = solve_loop(devices, corner, voltages, folder)
+    points, nodes = operating_points(devices, corner, voltages, folder)
 
     # M11 sits in accumulation, with its gate above its well on vss, so its
     # normalised vgs is -bias. The C(V) table must reach below 0 V for it.
     capacitor = devices[CAPACITOR]
-    vgs, _, _ = normalised(capacitor["model"], voltages, CAPACITOR_NODES)
-    m11 = moscap.load(capacitor["model"], corner, folder).capacitance(
-        vgs, capacitor["w"] * capacitor["m"], capacitor["l"], temp, capacitor["ng"] * capacitor["m"])
+    vgs, _, _ = normalised(capacitor, voltages, CAPACITOR_NODES)
+    m11 = moscap.load(capacitor.model, corner.process, folder).capacitance(
+        vgs, capacitor.w, capacitor.l, corner.temp, capacitor.ng)
 
     # Every gate capacitance from bias to env couples, and every one from bias
     # to vss, shaper or loop loads, since equation (7) holds shaper still.
