@@ -13,7 +13,7 @@ MAGICRC  := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 DESIGN   := designs/askdemod
 CELLS    := askdemod_driver askdemod_shaper askdemod_rectifier askdemod
 
-.PHONY: all luts footprints netlists layout signoff test lvs-klayout clean
+.PHONY: all luts footprints size size-check netlists layout signoff test lvs-klayout clean
 
 all: signoff
 
@@ -61,6 +61,21 @@ footprints:
 	test -s $(FOOTPRINTS) || { echo "no footprint table"; exit 1; }
 
 # ------------------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------------------
+
+# sizes.toml is generated and committed. size-check sizes again into build/
+# and fails where the result differs from the committed file.
+SIZE := tams size askdemod --spec specs/askdemod.toml --objective area
+
+size: luts
+	$(SIZE)
+
+size-check: luts
+	$(SIZE) --out build/size/sizes.toml
+	diff -u $(DESIGN)/sizes.toml build/size/sizes.toml
+
+# ------------------------------------------------------------------------------
 # Netlists
 # ------------------------------------------------------------------------------
 
@@ -100,7 +115,7 @@ lvs-klayout: $(VENV)
 	python3 -m tams.lvs_klayout --deck $(KIT)/libs.tech/klayout/tech/lvs/run_lvs.py \
 	  --gds build/gds --spice build/spice --out build/lvs-klayout $(CELLS)
 
-test: luts netlists layout
+test: luts size-check netlists layout
 	python3 -m pytest -q tests
 	$(MAKE) lvs-klayout
 	signoff run signoff/askdemod.toml

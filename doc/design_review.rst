@@ -536,17 +536,19 @@ each, with the test or run that keeps each fixed and whether it exists yet.
      - Test or run
    * - R1
      - The device tables had no temperature axis.
-     - In part. tams lut sweeps -40 °C, 27 °C and 125 °C inside each
+     - Built. tams lut sweeps -40 °C, 27 °C and 125 °C inside each
        corner's one model load, and a lookup outside the grid is an error.
-       The sizer that reads the five locked corners is not written yet.
+       The sizer holds every target at the five locked corners of
+       signoff/askdemod.limits.toml, each with its process, temperature
+       and envelope levels (section 8).
      - tests/test_lut.py: test_off_grid_points_against_a_direct_simulation
        (typ 27 °C and ss 125 °C), test_point_outside_the_grid_is_an_error,
        test_out_of_grid_lookup_in_a_built_table_fails,
        test_built_tables_cover_every_locked_corner and
        test_one_process_a_length_and_temperature_gives_the_same_tables
-       (temperatures changed in one process against one load each). The
-       test of the sizer's corner list against the locked table comes with
-       the sizer.
+       (temperatures changed in one process against one load each), and
+       tests/test_size_spec.py: test_envelope_corners_are_the_locked_corners
+       and test_missing_envelope_corner_fails.
    * - R2
      - The negative half-wave on IN could overstress devices and forward-bias
        junctions unseen.
@@ -611,16 +613,21 @@ each, with the test or run that keeps each fixed and whether it exists yet.
    * - R9
      - The area estimate's error was wider than the margin to the area
        limit.
-     - In part. tams.area runs each cell's own layout script with the
+     - Built. tams.area runs each cell's own layout script with the
        footprints of ``make footprints`` in place of the generator, so the
        guard ring, the input device's well and the routing channels come
-       from the script. It matches the drawn box of every cell to 0.00 % at
-       the committed sizes and at a second sizing (reports/askdemod_area.md,
-       "Area estimate of askdemod"). The sizer that holds the 4000 um2 limit
-       less this error comes next.
-     - tests/test_area.py (every cell within 1 % at both sizings, a size
-       outside the footprint grid, missing and garbled tables). The stretch
-       row area_estimate_error comes with the sizer's estimate bench.
+       from the script. The sizer holds the estimate below 4000 um2 less
+       1 %, the error that tests/test_area.py allows, and draws its three
+       best candidates in Magic. All three drawn boxes equalled their
+       estimates, and the smallest, 1543.73 um2, was kept
+       (reports/askdemod_sizing.md, section 3).
+     - ``tams size askdemod --spec specs/askdemod.toml --objective area``
+       and ``make size-check`` in every CI run; the stretch row
+       area_estimate_error of ``signoff run signoff/askdemod.toml``
+       (bench estimate, 0 % at every corner); tests/test_area.py (every
+       cell within 1 % at two sizings, a size outside the footprint grid,
+       missing and garbled tables, and a netlist that does not hold the
+       devices of sizes.toml).
    * - R10
      - Storing every model output made the tables gigabytes.
      - Built. The tables store id, gm, gds, gmb, cgg, cgs, cgd, vth and vdss
@@ -631,11 +638,16 @@ each, with the test or run that keeps each fixed and whether it exists yet.
        test_table_in_double_precision_is_an_error.
    * - R11
      - The M3 fault edited only sizes.toml.
-     - In part. make writes sizes.toml into the xschem properties, the
-       netlists and the layout.
-     - tests/test_netlists.py::test_sizes and
-       tests/test_layout.py::test_no_size_typed. The fault
-       m3_cut_to_m4_width is not planted yet.
+     - Built, and the fault is not caught. make writes sizes.toml into
+       the xschem properties, the netlists and the layout, and the faulted
+       copy passes drc and lvs, so nothing before the row fails. The
+       self-sampled loop moves bias for the weaker M3, so prbs240k decodes
+       every bit at the five corners and the item stays open in
+       signoff/pending (reports/askdemod_sizing.md, section 6).
+     - tests/test_netlists.py::test_sizes,
+       tests/test_layout.py::test_no_size_typed and the [[fault]]
+       m3_cut_to_m4_width of signoff/askdemod.toml, run by every
+       ``signoff run signoff/askdemod.toml``.
 
 6 Findings of the review of the driver repair
 =============================================
@@ -716,3 +728,80 @@ capacitive divider of the tables reads 0.00345 against 0.00372 from AC with
 shaper held, 7 % low (test_divider_against_ac_on_a_space), and the bare form
 C_gs3 / (C_gs3 + C_M11) 0.00108, 71 % low, because M3 is below threshold and
 its gate-bulk part couples most.
+
+8 Area-minimised sizing
+=======================
+
+``tams size askdemod --spec specs/askdemod.toml --objective area`` sizes
+the shaper and its loop for the smallest drawn box at the five locked
+corners (reports/askdemod_sizing.md). The runs below were made on the
+working tree of the commit that brings the sizer.
+
+8.1 Targets that the equations miss
+-----------------------------------
+
+Equations (1) to (4) place V_L between the envelope levels, but five
+sizings that met the targets of their time failed a bench, each in a way
+that the equations cannot show. They are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 60
+
+   * - Box (um2)
+     - Failed at
+     - Cause and fix
+   * - 1372.5
+     - ss_hot and fs_hot, 33 bit errors each, extracted netlist
+     - The loop discharged bias at 0.48 V/us to 0.69 V/us, so bias
+       followed the envelope down on the first space (1.015 V to 0.878 V
+       while env fell 197 mV in about 0.5 us) and shaper never fell. The
+       sizer now holds the current of M9 over C(bias) below a slew target.
+   * - 1540.0
+     - typ (14) and ff_cold (34), schematic
+     - OUT fell for 21 ns at rising edges, because shaper carried 0.42 V of
+       carrier ripple. The gain from env to shaper at 13.56 MHz, from
+       equation (5) with the table values, was 1.98 to 2.35. The sizer now
+       holds it below a target.
+   * - 1455.8
+     - sf_cold (22) and fs_hot (4), schematic; ff_cold stopped with a
+       time step too small at rect
+     - The same glitches at a gain of 1.66 to 2.04.
+   * - 1522.45
+     - the idle_space case at ff, 125 °C and 3.3 V (53 errors); every
+       signoff row met, also in the 40 samples
+     - With M9 at 9.75 um, shaper sat 0.23 V above vss on the long space
+       and bias drooped through M9 until shaper rose. M9 is now fixed at
+       20 um.
+   * - 1529.85
+     - fs_hot (2), schematic
+     - A slew of 0.248 V/us, inside the target of 0.25 V/us of its time.
+
+The slew and shaper ripple targets are now set at the values of the
+hand-sized shaper, which passes every corner and the idle_space case
+(0.23 V/us and 1.76), the margin of V_L above the space envelope was
+raised from 50 mV to 60 mV, and the hand-sized shaper is a member of the
+first generation. With them no smaller box meets every target in 1476
+evaluations, so the sizer keeps the hand sizes (1543.73 um2). The
+1522.45 um2 sizing with M9 at 20 um misses only the slew target, by 0.2 %,
+and was not run. The two targets stand in for the failures through
+first-order models, so a sizing is signed off only by the benches.
+
+8.2 Cross-checks
+----------------
+
+The conductance into bias and the current of M3 at rest on a mark, from
+which the settling time and the supply target are computed, and the
+ripple gain to shaper are held against ngspice at typ on the schematic
+netlist (tests/test_search.py): 4.77 uS against 5.91 uS, 0.915 uA against
+0.997 uA and 1.61 against 1.81, within 25 %, 10 % and 15 %.
+
+8.3 The fault m3_cut_to_m4_width
+--------------------------------
+
+With M3 at the width of M4 the faulted copy passes drc and lvs, and
+prbs240k decodes every bit at the five corners with the latency up to
+476 ns at ss_hot, against 367 ns for the sized cell. The self-sampled loop
+moves bias until the weaker M3 balances it again, so the threshold follows
+M3. signoff lists the fault as not caught, and it stays open in
+signoff/pending (reports/askdemod_sizing.md, section 6).

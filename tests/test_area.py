@@ -250,3 +250,65 @@ def test_bad_footprint_file_fails(tmp_path, kind, message):
                           capture_output=True, text=True)
     assert done.returncode == 1
     assert done.stderr.startswith("tams.area: ") and str(path) in done.stderr
+
+
+# ------------------------------------------------------------------------------
+# The estimate bench
+# ------------------------------------------------------------------------------
+
+def extracted(cells):
+    """Netlist lines as Magic extracts them: one device a finger, w of the finger."""
+    lines, number = [".subckt askdemod in out vdd vss"], 0
+    for devices in cells.values():
+        for device in devices.values():
+            for _ in range(device["ng"] * device["m"]):
+                lines.append(f"X{number} a b c d {device['model']} ad=0.1p w={device['w'] / device['ng']:g}u "
+                             f"l={device['l']:g}u pre_layout=0")
+                number += 1
+    return "\n".join(lines + [".ends"]) + "\n"
+
+
+def test_netlist_with_the_sized_devices_passes(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(extracted(SIZES))
+    area.check_netlist(SIZES, path)
+
+
+@pytest.mark.parametrize("change, shown", [
+    ({("askdemod_shaper", "M3"): {"w": 0.3}}, "sg13_hv_pmos"),
+    ({("askdemod_shaper", "M11"): {"ng": 4}}, "differ"),
+])
+def test_netlist_of_other_sizes_fails(tmp_path, change, shown):
+    path = tmp_path / "cells.spice"
+    path.write_text(extracted(resized(change)))
+    with pytest.raises(area.AreaError, match=shown):
+        area.check_netlist(SIZES, path)
+
+
+@pytest.mark.parametrize("text, shown", [
+    (None, "cannot read the netlist"),
+    ("* nothing\n", "holds no sg13_hv device"),
+    ("X1 a b c d sg13_hv_nmos w=abc l=1u\n", "without a w and l"),
+])
+def test_missing_or_garbled_netlist_fails(tmp_path, text, shown):
+    path = tmp_path / "cells.spice"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(area.AreaError, match=shown):
+        area.check_netlist(SIZES, path)
+
+
+@pytest.mark.parametrize("scale", [1.1, 1 / 1.1])
+def test_error_figure_by_hand(capsys, monkeypatch, scale):
+    boxes = area.estimate(SIZES)
+    top = boxes["askdemod"]
+    drawn = dict(boxes, askdemod=area.Box(0.0, 0.0, top.width * scale, top.height))
+    monkeypatch.setattr(area, "drawn", lambda folder, names: drawn)
+    assert area.main([str(DESIGN / "sizes.toml"), "--drawn", "build/gds", "--figure", "askdemod"]) == 0
+    printed = capsys.readouterr().out.strip()
+    assert printed == f"error_pct = {abs(1 / scale - 1) * 100:.4f}"
+
+
+def test_figure_without_drawn_boxes_fails(capsys):
+    assert area.main([str(DESIGN / "sizes.toml"), "--figure", "askdemod"]) == 1
+    assert "--figure needs --drawn" in capsys.readouterr().err

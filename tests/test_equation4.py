@@ -13,11 +13,20 @@ MARK      = sweep.MARK
 TOLERANCE = 0.040    # V, equation (4) against the sweep
 LEVEL     = 0.015    # V, V_SPH, bias and V_L against the sweep
 
+# Shaper of askdemod v0, on which the two size sets are built, so that they
+# do not move with the sizer's output
+V0 = {"M3":  {"w": 2.0,  "l": 0.5,  "ng": 1, "m": 1},
+      "M4":  {"w": 0.3,  "l": 4.0,  "ng": 1, "m": 1},
+      "M5":  {"w": 0.6,  "l": 0.5,  "ng": 1, "m": 1},
+      "M9":  {"w": 0.3,  "l": 20.0, "ng": 1, "m": 1},
+      "M10": {"w": 0.3,  "l": 20.0, "ng": 1, "m": 1},
+      "M11": {"w": 20.0, "l": 10.0, "ng": 2, "m": 1}}
+
 # Two size sets whose effective strengths at typ differ nine times, one each way
 SETS = {
-    "m3_nine_times_m4": {"M3": {"w": 0.89, "l": 0.5, "ng": 1, "m": 1}},
-    "m4_nine_times_m3": {"M3": {"w": 0.3, "l": 1.0, "ng": 1, "m": 1},
-                         "M4": {"w": 2.45, "l": 2.5, "ng": 1, "m": 1}},
+    "m3_nine_times_m4": V0 | {"M3": {"w": 0.89, "l": 0.5, "ng": 1, "m": 1}},
+    "m4_nine_times_m3": V0 | {"M3": {"w": 0.3, "l": 1.0, "ng": 1, "m": 1},
+                              "M4": {"w": 2.45, "l": 2.5, "ng": 1, "m": 1}},
 }
 
 

@@ -116,6 +116,24 @@ def test_lookup_takes_arrays(small):
         assert together["id"][index] == pytest.approx(alone["id"], rel=1e-12)
 
 
+def test_fewer_quantities_equal_the_whole_lookup(small):
+    table = lut.Table(lut.table_path(small, "sg13_hv_pmos", "typ"))
+    point = dict(vgs=np.array([0.8, 1.3]), vds=0.6, vbs=-0.2, w=[1.2, 3.6], l=[0.6, 0.9], temp=50, ng=[1, 2])
+    whole = table.lookup(**point)
+    for quantities in (("id",), ("vth", "cgg", "id")):
+        part = table.lookup(**point, quantities=quantities)
+        assert sorted(part) == sorted(quantities)
+        for name in quantities:
+            assert part[name] == pytest.approx(whole[name], rel=1e-12)
+
+
+@pytest.mark.parametrize("quantities", [(), ("id", "charge")])
+def test_unknown_or_no_quantity_is_an_error(small, quantities):
+    table = lut.Table(lut.table_path(small, "sg13_hv_nmos", "typ"))
+    with pytest.raises(lut.TableError, match="no quantity"):
+        table.lookup(vgs=1.0, vds=0.5, vbs=0, w=1.5, l=0.7, temp=27, quantities=quantities)
+
+
 @pytest.mark.parametrize("axis, value, shown", [
     ("vgs", 1.6, "vgs = 1.6 V"), ("vgs", -0.1, "vgs = -0.1 V"),
     ("vds", 1.01, "vds = 1.01 V"), ("vds", -0.01, "vds = -0.01 V"),

@@ -446,6 +446,55 @@ def drawn(folder, names):
     return boxes
 
 
+# ------------------------------------------------------------------------------
+# Devices of an extracted netlist
+# ------------------------------------------------------------------------------
+
+def fingers_of_sizes(cells):
+    """Sorted (model, finger width, length) in nm of every finger that sizes.toml draws."""
+    found = []
+    for devices in cells.values():
+        for device in devices.values():
+            width = device["w"] / device["ng"]
+            found += [(device["model"], round(width * 1e3), round(device["l"] * 1e3))] * (device["ng"] * device["m"])
+    return sorted(found)
+
+
+def fingers_of_netlist(path):
+    """Sorted (model, finger width, length) in nm of every MOS device of a SPICE netlist."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise AreaError(f"cannot read the netlist {path}: {error.strerror}") from None
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        models = [word for word in words if word in size_table.MODELS]
+        if not words or words[0][:1] not in "Xx" or not models:
+            continue
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        try:
+            width, length = (float(values[key].rstrip("u")) for key in ("w", "l"))
+            count = int(values.get("m", "1")) * int(values.get("ng", "1"))
+        except (KeyError, ValueError):
+            raise AreaError(f"{path}: device line without a w and l in um: {line.strip()[:80]}") from None
+        width /= int(values.get("ng", "1"))
+        found += [(models[0], round(width * 1e3), round(length * 1e3))] * count
+    if not found:
+        raise AreaError(f"{path}: holds no sg13_hv device")
+    return sorted(found)
+
+
+def check_netlist(cells, path):
+    """Stops unless the netlist holds exactly the fingers that sizes.toml draws."""
+    expected, found = fingers_of_sizes(cells), fingers_of_netlist(path)
+    if expected != found:
+        extra = sorted(set(found) - set(expected)) or sorted(set(expected) - set(found))
+        shown = ", ".join(f"{model} {width / 1e3:g}/{length / 1e3:g} um" for model, width, length in extra[:3])
+        raise AreaError(f"{path} holds {len(found)} fingers and sizes.toml {len(expected)}, "
+                        f"and they differ ({shown or 'in their counts'}), so the estimate is not of this circuit")
+
+
 def error_percent(estimated, actual):
     return 100.0 * (estimated - actual) / actual
 
@@ -461,14 +510,28 @@ def main(argv=None):
     parser.add_argument("--drawn", metavar="FOLDER", help="folder of built CELL.gds to compare with")
     parser.add_argument("--footprints", default=str(FOOTPRINTS), help="footprint table (default the package's own)")
     parser.add_argument("--layout", default=str(LAYOUT), help="folder of the layout scripts")
+    parser.add_argument("--figure", metavar="CELL",
+                        help="print only error_pct, the size of the estimate's error on CELL's drawn box")
+    parser.add_argument("--netlist", help="extracted netlist that must hold exactly the devices of sizes")
     options = parser.parse_args(argv)
 
     try:
+        if options.figure and not options.drawn:
+            raise AreaError("--figure needs --drawn")
+        if options.netlist:
+            check_netlist(size_table.read(options.sizes), options.netlist)
         boxes = estimate(options.sizes, options.footprints, options.layout)
+        if options.figure and options.figure not in boxes:
+            raise AreaError(f"no cell {options.figure}; the estimate has {', '.join(boxes)}")
         actual = drawn(options.drawn, list(boxes)) if options.drawn else {}
     except (AreaError, size_table.SizeError) as error:
         print(f"tams.area: {error}", file=sys.stderr)
         return 1
+
+    if options.figure:
+        error = abs(error_percent(boxes[options.figure].area, actual[options.figure].area))
+        print(f"error_pct = {error:.4f}")
+        return 0
 
     heading = f"{'cell':<20} {'width':>8} {'height':>8} {'area':>9}"
     if actual:

@@ -22,7 +22,7 @@ COMMANDS = {
     "lut":    (lut.main, "MOS device tables over corner and temperature"),
     "moscap": (moscap.main, "C(V) table of a shorted MOS capacitor"),
     "lookup": (lookup.main, "one operating point or gate capacitance from the tables"),
-    "size":   (size, "shaper thresholds of a design from the tables (askdemod)"),
+    "size":   (size, "area-minimised sizes or shaper thresholds of a design (askdemod)"),
 }
 
 

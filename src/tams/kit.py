@@ -42,6 +42,10 @@ def spiceinit():
     return root() / "libs.tech" / "ngspice" / ".spiceinit"
 
 
+def magicrc():
+    return root() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+
+
 def device(name):
     if name not in DEVICES:
         raise KitError(f"unknown device {name!r}; the tables know {', '.join(DEVICES)}")

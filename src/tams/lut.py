@@ -64,6 +64,10 @@ LINEAR_AXES = {"vds", "w"}
 # Order in which the axes of a grid cell are reduced
 REDUCTION = ("vds", "vgs", "vbs", "w", "l", "temp")
 
+# Lower (0) or upper (1) grid point on each axis of REDUCTION, for every
+# corner of an interpolation cell
+CELL_CORNERS = np.array(list(np.ndindex(*(2,) * len(REDUCTION))))
+
 TEMPLATES = jinja2.Environment(loader=jinja2.PackageLoader("tams", "templates"),
                                undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 
@@ -366,13 +370,18 @@ class Table:
             fractions.append((to(x) - left) / (right - left))
         return lower, lower + 1, *fractions
 
-    def lookup(self, vgs, vds, vbs, w, l, temp, ng=1):
+    def lookup(self, vgs, vds, vbs, w, l, temp, ng=1, quantities=QUANTITIES):
         """id, gm, gds, gmb, cgg, cgs, cgd, vth, vdss, gm_id, ft and gm_gds of a device.
 
         Voltages are polarity-normalised and in V, w is the total width and l
         the length in um, temp in C. A point outside the grid raises
-        TableError; nothing is clamped.
+        TableError; nothing is clamped. With fewer quantities, only those are
+        interpolated and none is derived.
         """
+        unknown = [name for name in quantities if name not in QUANTITIES]
+        if unknown or not quantities:
+            raise TableError(f"the tables hold no quantity {', '.join(unknown) or 'named'}")
+        rows = np.array([QUANTITIES.index(name) for name in quantities])[:, None]
         ng = np.asarray(ng, dtype=float)
         if np.any(ng < 1) or np.any(ng != np.round(ng)):
             raise TableError(f"ng must be a whole number of at least 1, not {ng}")
@@ -386,16 +395,15 @@ class Table:
         located = {name: self.locate(name, point[name]) for name in AXES}
 
         # Cell corners, with the reduced axes in REDUCTION order
-        extensive = np.array([quantity in EXTENSIVE for quantity in QUANTITIES])
+        extensive = np.array([quantity in EXTENSIVE for quantity in quantities])
         width_axis = self.axes["w"]
-        corners = np.empty((len(QUANTITIES), count) + (2,) * len(AXES))
-        for offsets in np.ndindex(*(2,) * len(AXES)):
-            chosen = {name: located[name][offset] for name, offset in zip(REDUCTION, offsets)}
-            sample = self.values[(slice(None),) + tuple(chosen[name] for name in AXES)].astype(float)
-            sample[extensive] /= width_axis[chosen["w"]]
-            corners[(slice(None), slice(None)) + offsets] = sample
+        # Every corner of the cell at once: axis indices of shape (corner, point)
+        chosen = {name: np.stack(located[name][:2])[CELL_CORNERS[:, REDUCTION.index(name)]] for name in AXES}
+        sample = self.values[(rows[:, :, None],) + tuple(chosen[name] for name in AXES)].astype(float)
+        sample[extensive] /= width_axis[chosen["w"]]
+        corners = np.moveaxis(sample.reshape((len(quantities),) + (2,) * len(AXES) + (count,)), -1, 1)
 
-        logarithmic = np.array([quantity in LOGARITHMIC for quantity in QUANTITIES])
+        logarithmic = np.array([quantity in LOGARITHMIC for quantity in quantities])
         for name in REDUCTION:
             _, _, linear, logged = located[name]
             shape = (1, count) + (1,) * (corners.ndim - 3)
@@ -409,13 +417,14 @@ class Table:
                 blended = np.where(positive, geometric, blended)
             corners = blended
 
-        result = {quantity: corners[row] for row, quantity in enumerate(QUANTITIES)}
-        for quantity in EXTENSIVE:
+        result = {quantity: corners[row] for row, quantity in enumerate(quantities)}
+        for quantity in EXTENSIVE & set(quantities):
             result[quantity] = result[quantity] * total
-        with np.errstate(divide="ignore", invalid="ignore"):
-            result["gm_id"] = result["gm"] / result["id"]
-            result["ft"] = result["gm"] / (2 * math.pi * result["cgg"])
-            result["gm_gds"] = result["gm"] / result["gds"]
+        if tuple(quantities) == QUANTITIES:
+            with np.errstate(divide="ignore", invalid="ignore"):
+                result["gm_id"] = result["gm"] / result["id"]
+                result["ft"] = result["gm"] / (2 * math.pi * result["cgg"])
+                result["gm_gds"] = result["gm"] / result["gds"]
         if scalar:
             return {name: float(value[0]) for name, value in result.items()}
         return result

@@ -30,10 +30,16 @@ def read(path):
     except tomllib.TOMLDecodeError as error:
         raise SizeError(f"{path}: {error}") from None
 
-    cells = {}
-    for cell, devices in table.items():
-        if not isinstance(devices, dict):
-            continue
+    cells = {cell: devices for cell, devices in table.items() if isinstance(devices, dict)}
+    check(cells, path)
+    if not cells:
+        raise SizeError(f"{path}: holds no device")
+    return cells
+
+
+def check(cells, path):
+    """Stops at the first device of {cell: {device: entry}} that is not a valid size."""
+    for cell, devices in cells.items():
         for name, device in devices.items():
             where = f"{path}: {cell}.{name}"
             if not isinstance(device, dict) or sorted(device) != sorted(KEYS):
@@ -41,15 +47,12 @@ def read(path):
             if device["model"] not in MODELS:
                 raise SizeError(f"{where}: model {device['model']!r} is not one of {', '.join(MODELS)}")
             for key in ("w", "l"):
-                if not isinstance(device[key], (int, float)) or device[key] <= 0:
+                if (isinstance(device[key], bool) or not isinstance(device[key], (int, float))
+                        or device[key] <= 0):
                     raise SizeError(f"{where}: {key} must be a positive number of um")
             for key in ("ng", "m"):
-                if not isinstance(device[key], int) or device[key] < 1:
+                if isinstance(device[key], bool) or not isinstance(device[key], int) or device[key] < 1:
                     raise SizeError(f"{where}: {key} must be a whole number of at least 1")
-            cells.setdefault(cell, {})[name] = device
-    if not cells:
-        raise SizeError(f"{path}: holds no device")
-    return cells
 
 
 def number(value):

@@ -73,12 +73,18 @@ if {[device_size M3 l] != [device_size M5 l]} {
 }
 
 # M4 stands on end (orientation 90) in the gap between the wells: drain up,
-# gate contact to the right.
-set m4_left  [+ $well_right $rule(nw_nact)]
+# gate contact to the right. Where M10 reaches under it, M4 moves right until
+# the bias trunk clears the riser from the M10 source to the tie by 0.18 um.
+set m10_riser [+ [lindex [sd M10 1] 0] $jog $rule(wire)]
+set m4_left  [max [+ $well_right $rule(nw_nact)] \
+                  [- [+ $m10_riser 0.18 $rule(via_pad)] [* 2 [half_width M4]] [gate_offset]]]
 set m4_right [+ $m4_left [* 2 [half_width M4]]]
 set bias_x   [+ $m4_right [gate_offset]]
 
-set env_left [max [+ $well_right $rule(nw_space)] [+ $m4_right $rule(nw_nact)]]
+# The ThickGateOx of M3 and M5 stays 0.86 um (TGO.f) clear of that of M4,
+# or the two merge through a sliver where M4 ends beside M5.
+set env_left [max [+ $well_right $rule(nw_space)] [+ $m4_right $rule(nw_nact)] \
+                  [+ $m4_right [* 2 $rule(tgo_grow)] $rule(tgo_width) 0.02 [- $rule(nw_tap)]]]
 set env_top  $well_top
 set pair_left   [+ $env_left $rule(nw_tap)]
 set pair_x      [+ $pair_left [half_length M3]]
@@ -121,16 +127,16 @@ guard_ring $edge $edge [- $width $edge] [- $height $edge]
 # vss
 # ------------------------------------------------------------------------------
 
-# The tie starts clear of the loop riser and reaches under M4.
-set ptap_left  [+ $m10_left 0.45]
-set ptap_right [+ $m4_right 0.30]
-ptap $ptap_left $ptap_bottom $ptap_right $ptap_top
-
+# The tie starts clear of the loop riser and reaches under M4, or past the
+# M10 source where M10 is the longer.
 lassign [sd M10 1] x
 set x [+ $x $jog]
+set ptap_left  [+ $m10_left 0.45]
+set ptap_right [max [+ $m4_right 0.30] [+ $x 0.30]]
+ptap $ptap_left $ptap_bottom $ptap_right $ptap_top
 vwire m1 $x [lindex [sd_box M10 1] 1] $rail_high
 
-foreach k {0 1 2} {
+for {set k 0} {$k <= $term(M11,nf)} {incr k} {
     vwire m1 [lindex [sd M11 $k] 0] $rail_low [lindex [sd_box M11 $k] 3]
 }
 foreach x [list $tap_left $tap_right] {
@@ -159,7 +165,7 @@ set x [+ $x [gate_reach M10] -0.30]
 via1 $x $m10_gate_y
 hwire m2 $m10_gate_y $x $bias_x
 
-hwire m1 $m11_gate_y [lindex [sd M11 2] 0] [+ $bias_x 0.15] 0.16
+hwire m1 $m11_gate_y [lindex [sd M11 $term(M11,nf)] 0] [+ $bias_x 0.15] 0.16
 
 # M9 drain straight down onto the M11 gate contact
 lassign [sd M9 0] x y

@@ -23,6 +23,8 @@ set rule(nw_space)  1.80   ;# NWell to NWell of another net (NW.b1)
 set rule(wire)      0.26   ;# default Metal1 and Metal2 width
 set rule(via)       0.20   ;# Via1 or Via2 area as Magic draws it
 set rule(via_pad)   0.30   ;# metal pad under and over a via
+set rule(tgo_grow)  0.27   ;# ThickGateOx beyond HV Activ, as Magic writes it
+set rule(tgo_width) 0.86   ;# ThickGateOx width (TGO.f)
 
 # ------------------------------------------------------------------------------
 # Numbers and boxes

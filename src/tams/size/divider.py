@@ -10,14 +10,15 @@ import math
 from dataclasses import dataclass, field
 
 import numpy as np
+from scipy import optimize
 
 from tams import lut, moscap
 from tams.size.askdemod import CAPACITOR, CAPACITOR_NODES, NODES, normalised, operating_point, operating_points
 
 UNKNOWN = ("bias", "shaper", "loop")
 
-# Bisection of the loop node between M9 and M10
-LOOP_STEPS = 60
+# Loop node between M9 and M10, in V
+LOOP_TOLERANCE = 1e-9
 
 
 @dataclass(frozen=True)
@@ -39,8 +40,8 @@ class Divider:
     def paper(self):
         return self.cgs3 / (self.cgs3 + self.m11)
 
-    def transfer(self, frequency):
-        """|v(bias) / v(env)| of the small-signal shaper at frequency in Hz.
+    def transfer(self, frequency, node="bias"):
+        """|v(node) / v(env)| of the small-signal shaper at frequency in Hz, node one of UNKNOWN.
 
         Unlike the divider this keeps the second term of equation (5), the
         conductance of M5 and M9 from shaper, which follows env through M3. It
@@ -80,7 +81,7 @@ class Divider:
         capacitor("bias", "vss", self.m11)
 
         solution = np.linalg.solve(matrix, known)
-        return float(abs(solution[UNKNOWN.index("bias")]))
+        return float(abs(solution[UNKNOWN.index(node)]))
 
 
 def gate_capacitors(point, nodes):
@@ -94,20 +95,14 @@ def solve_loop(devices, corner, voltages, folder):
     """Voltage of loop at which M9 and M10 carry the same current."""
     def excess(loop):
         trial = voltages | {"loop": loop}
-        return (operating_point(devices["M9"], corner, trial, NODES["M9"], folder)["id"]
-                - operating_point(devices["M10"], corner, trial, NODES["M10"], folder)["id"])
+        return (operating_point(devices["M9"], corner, trial, NODES["M9"], folder, ("id",))["id"]
+                - operating_point(devices["M10"], corner, trial, NODES["M10"], folder, ("id",))["id"])
 
     # M9 needs a gate at or above its source and M10 a drain at or above vss
     low, high = 0.0, min(voltages["bias"], voltages["shaper"])
     if not excess(low) > 0 > excess(high):
         raise lut.TableError(f"M9 and M10 do not balance with loop between {low:g} V and {high:g} V")
-    for _ in range(LOOP_STEPS):
-        middle = (low + high) / 2
-        if excess(middle) > 0:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+    return optimize.brentq(excess, low, high, xtol=LOOP_TOLERANCE)
 
 
 def ripple_divider(devices, corner, v_env, v_bias, v_shaper, folder=lut.FOLDER):
