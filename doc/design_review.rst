@@ -735,7 +735,7 @@ its gate-bulk part couples most.
 ``tams size askdemod --spec specs/askdemod.toml --objective area`` sizes
 the shaper and its loop for the smallest drawn box at the five locked
 corners (reports/askdemod_sizing.md). The runs below were made on the
-working tree of the commit that brings the sizer.
+working tree that became commit 84bf1fc.
 
 8.1 Targets that the equations miss
 -----------------------------------

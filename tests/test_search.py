@@ -38,12 +38,7 @@ def committed_shaper():
 
 
 def vector_of(problem, shaper):
-    """The point of the search space that decodes to shaper."""
-    values = []
-    for variable in problem.variables:
-        value = shaper[variable.device][variable.key]
-        values.append(variable.choices.index(value) + 0.5 if variable.key == "ng" else value)
-    return np.array(values)
+    return search.encode(shaper, problem.variables)
 
 
 def figures(**changes):

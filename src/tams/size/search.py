@@ -46,11 +46,11 @@ class SearchError(Exception):
 
 @dataclass(frozen=True)
 class Variable:
-    device: str
-    key:    str          # w, l or ng
-    low:    float
-    high:   float
-    choices: tuple = ()  # finger counts, indexed by the variable
+    device:  str
+    key:     str          # w, l or ng
+    low:     float
+    high:    float
+    choices: tuple = ()   # finger counts, indexed by the variable
 
 
 def variables(spec):
@@ -121,17 +121,17 @@ def shaper_devices(shaper):
 
 @dataclass(frozen=True)
 class Figures:
-    corner:   str
-    bias:     float    # V, on the mark
-    low:      float    # V_L of equation (2), V
-    margin:   float    # V_L above the space envelope, V
-    dv:       float    # equation (4), V
-    ripple:   float    # equation (7) divider on a space
-    shaper_ripple: float  # |v(shaper) / v(env)| at the carrier on a mark
-    settling: float    # s, to 1 % of a step on a mark
-    slew:     float    # V/s, of bias discharged by the loop alone on a mark
-    current:  float    # A, through M3 on a mark
-    capacitance: float # F on bias
+    corner:        str
+    bias:          float    # V, on the mark
+    low:           float    # V_L of equation (2), V
+    margin:        float    # V_L above the space envelope, V
+    dv:            float    # equation (4), V
+    ripple:        float    # equation (7) divider on a space
+    shaper_ripple: float    # |v(shaper) / v(env)| at the carrier on a mark
+    settling:      float    # s, to 1 % of a step on a mark
+    slew:          float    # V/s, of bias discharged by the loop alone on a mark
+    current:       float    # A, through M3 on a mark
+    capacitance:   float    # F on bias
 
 
 def bias_conductance(points, nodes):

@@ -1,5 +1,7 @@
 # Area-minimised sizing of askdemod
 
+The sizings, runs and figures below were made on the working tree that became commit 84bf1fc, unless a section names another commit.
+
 ## 1 Sizing
 
 `tams size askdemod --spec specs/askdemod.toml --objective area` sizes the shaper and its self-sampled loop (M3, M4, M5, M9, M10 and the capacitor M11) for the smallest bounding box of the top cell. The rectifier and the load driver keep the sizes that the spec fixes, because the rows that hold them (device stress and junction forward bias) are not modelled by the design equations. The estimate of the box is that of tams.area, which runs the layout scripts with the footprint table, so a change of a script changes the estimate with it.
@@ -87,7 +89,7 @@ The ratio of M4 to M3 from the tables and from the square law, at each corner's 
 
 ## 5 Sign-off of the sized cell
 
-`signoff run signoff/askdemod.toml` on the extracted netlists gave SIGNOFF OPEN for the sized cell, on the working tree of the commit that brings this report. drc, lvs and pex pass on all four cells, spec meets 23 of 25 rows with the two start_space rows open as before, and the new stretch row area_estimate_error reads 0 % at every corner. Because the sizes are those of commit 7764fc6, every figure equals that of the CI run of 7764fc6 on a fresh clone. The worst corner of each row is given in the following table, beside askdemod v0 (commit bf3b557, reports/askdemod_v0.md).
+`signoff run signoff/askdemod.toml` on the extracted netlists gave SIGNOFF OPEN for the sized cell (8 cores). The CI run of the same commit is in section 9. drc, lvs and pex pass on all four cells, spec meets 23 of 25 rows with the two start_space rows open as before, and the new stretch row area_estimate_error reads 0 % at every corner. Because the sizes are those of commit 7764fc6, every figure equals that of the CI run of 7764fc6 on a fresh clone. The worst corner of each row is given in the following table, beside askdemod v0 (commit bf3b557, reports/askdemod_v0.md).
 
 | Row | v0 | Sized, worst corner |
 |---|---|---|

@@ -83,3 +83,19 @@ The inner-rail driver doubled the cost of a prbs240k run, because the bench's st
 | Whole run | 1,922 |
 
 On this host the unit is now 69.1 s (prbs240k at ff_cold, two runs at a time on two cores), against 42.7 s for the same deck at the 5 ns step. The 47 prbs240k runs alone take 54 minutes of CPU, 27 minutes on two cores. If the plan's other 90 units (section 4) keep the cost of the 5 ns unit, they add 64 minutes of CPU, 32 minutes on two cores, so the plan's runs are projected at about 59 minutes on two cores and the whole run, with the other steps as measured here, at about 63 minutes, over the 60. The preamplifier's runs and the stretch benches therefore need fewer runs or cheaper settings than the plan gives, and the projection holds only for today's run of 32 minutes.
+
+## 7 Run with the sizer
+
+The sizer re-run (`make size-check`) and the fault m3_cut_to_m4_width were added to CI. `bash .ci/run` was run on a fresh clone of commit 84bf1fc, with an empty HOME, an environment cleared to PATH, PDK_ROOT and PYTHON_EXE, and restricted to two cores with `taskset -c 0,1`, on the host of sections 5 and 6. It took 42 min 29 s of wall time (2,549 s, with 4,594 s of user CPU), passed 424 tests with the five expected xfails, reproduced the committed sizes.toml, and ended with SIGNOFF OPEN and exit 0. Its sign-off left 47 prbs240k run folders. Its parts are given in the following table.
+
+| Step | Wall time, s |
+|---|---|
+| virtual environment and device tables | about 185 |
+| sizing again and comparison (`make size-check`, 1476 evaluations and three Magic drawings) | 120 |
+| pytest (424 tests) | 161 |
+| signoff spec, 57 runs and the estimate bench | 1,746 |
+| signoff faults (beta_swap, and m3_cut_to_m4_width with its build and five prbs240k runs) | 312 |
+| everything else (netlists, layout, KLayout LVS, signoff lock, drc, lvs and pex) | about 25 |
+| Whole run | 2,549 |
+
+The sizing step takes 2 minutes, and the new fault about 5 of the 5.2 minutes of the faults step. The CI run of commit 7764fc6, without either, took 39 min 37 s on the same host class, so the hosts' spread is as large as the two steps. The run stays under the 50 minutes that the plan asks for, with 7.5 minutes to spare. The stretch benches and the preamplifier's runs do not fit in what is left at today's unit (section 6).
