@@ -74,7 +74,8 @@ if {[device_size M3 l] != [device_size M5 l]} {
 
 # M4 stands on end (orientation 90) in the gap between the wells: drain up,
 # gate contact to the right. Where M10 reaches under it, M4 moves right until
-# the bias trunk clears the riser from the M10 source to the tie by 0.18 um.
+# the bias trunk clears the riser from the M10 source to the tie by at least
+# 0.18 um.
 set m10_riser [+ [lindex [sd M10 1] 0] $jog $rule(wire)]
 set m4_left  [max [+ $well_right $rule(nw_nact)] \
                   [- [+ $m10_riser 0.18 $rule(via_pad)] [* 2 [half_width M4]] [gate_offset]]]
