@@ -19,7 +19,7 @@ Each candidate is solved with the table currents of every device at its own bias
 | current_max | at most 20 uA | current of M3 at rest on a mark |
 | area_max, estimate_error | 4000 um2 less 1 % | estimated box of the top cell |
 
-The envelope levels in the spec come from designs/askdemod/benches/envelope_levels.sh on the schematic at commit dde2980. The search is scipy's differential evolution over nine variables (W and L of M3, M4 and M5, with M5 taking the length of M3, L of M10 at W = 0.3 um, and W, L and finger count 1, 2 or 4 of M11), seed 20261224, 36 members, 40 generations and no early stop, so every run makes 1476 evaluations. M9 is fixed at 0.3/20 um (section 7), and the hand-sized shaper of askdemod v0 is one member of the first generation. Widths and lengths are snapped to 0.05 um, and the finger width of M11 too. Candidates that miss a target are ranked behind every one that meets them all. The three best members of the last generation are drawn in Magic from a copy of the layout scripts, and the smallest drawn box is kept. The run takes 2 min 25 s on 2 cores (`taskset -c 6,7`, `--jobs 2`) and about 1 min on 8.
+The envelope levels in the spec come from designs/askdemod/benches/envelope_levels.sh on the schematic at commit dde2980. The search is scipy's differential evolution over nine variables (W and L of M3, M4 and M5, with M5 taking the length of M3, L of M10 at W = 0.3 um, and W, L and finger count 1, 2 or 4 of M11), seed 20261224, 36 members, 40 generations and no early stop, so every run makes 1476 evaluations. M9 is fixed at 0.3/20 um (section 7), and the hand-sized shaper of askdemod v0 is one member of the first generation. Widths and lengths are snapped to 0.05 um, and the finger width of M11 too. Candidates that miss a target are ranked behind every one that meets them all. The three best members of the last generation are drawn in Magic from a copy of the layout scripts, and the smallest drawn box is kept. In CI the run took 2 min 0 s on 2 cores (reports/ci_budget.md, section 7), and it takes about 1 min on 8.
 
 `make test` runs `make size-check`, which sizes again into build/size/sizes.toml and compares it with the committed file, so CI fails where the sizer no longer reproduces it. numpy and scipy are pinned for that reason.
 
@@ -46,7 +46,7 @@ The sizer's figures of these sizes at each locked corner, printed at the end of 
 | sf_cold | 1.656 | 104.4 | 90.0 | 0.0032 | 1.725 | 0.733 | 100.0 | 0.781 | 698.1 |
 | fs_hot | 1.614 | 67.2 | 111.7 | 0.0038 | 1.511 | 0.680 | 226.8 | 1.154 | 713.6 |
 
-The targets that bind are the shaper ripple at ff_cold (1.753 against 1.76) and the slew at fs_hot (227 mV/us against 230 mV/us), both set from these sizes (section 7). The smallest box that met every bench in this work, 1522.45 um2, misses the slew target by 0.2 % (section 7).
+The targets that bind are the shaper ripple at ff_cold (1.753 against 1.76) and the slew at fs_hot (227 mV/us against 230 mV/us), both set from these sizes (section 7). The 1522.45 um2 sizing of section 7, which met every signoff row, misses the slew target by 0.2 % even with M9 at 20 um.
 
 ## 3 Estimate and drawn box
 
@@ -89,7 +89,7 @@ The ratio of M4 to M3 from the tables and from the square law, at each corner's 
 
 ## 5 Sign-off of the sized cell
 
-`signoff run signoff/askdemod.toml` on the extracted netlists gave SIGNOFF OPEN for the sized cell (8 cores). The CI run of the same commit is in section 9. drc, lvs and pex pass on all four cells, spec meets 23 of 25 rows with the two start_space rows open as before, and the new stretch row area_estimate_error reads 0 % at every corner. Because the sizes are those of commit 7764fc6, every figure equals that of the CI run of 7764fc6 on a fresh clone. The worst corner of each row is given in the following table, beside askdemod v0 (commit bf3b557, reports/askdemod_v0.md).
+`signoff run signoff/askdemod.toml` on the extracted netlists gave SIGNOFF OPEN for the sized cell (8 cores). The CI run of commit 84bf1fc gave the same verdict with the same open rows (reports/ci_budget.md, section 7). drc, lvs and pex pass on all four cells, spec meets 23 of 25 rows with the two start_space rows open as before, and the new stretch row area_estimate_error reads 0 % at every corner. Because the sizes are those of commit 7764fc6, every figure equals that of the CI run of 7764fc6 on a fresh clone. The worst corner of each row is given in the following table, beside askdemod v0 (commit bf3b557, reports/askdemod_v0.md).
 
 | Row | v0 | Sized, worst corner |
 |---|---|---|
@@ -131,7 +131,7 @@ The first targets held only the static thresholds, the space ripple, the settlin
 
 | Box (um2) | Failed at | What was seen | Target added |
 |---|---|---|---|
-| 1372.5 | ss_hot and fs_hot, 33 errors each (signoff) | bias followed the envelope down on a space (1.015 V to 0.878 V while env fell 197 mV in about 0.5 us), so shaper stayed high; the loop discharged bias at 0.48 V/us to 0.69 V/us | slew_max |
+| 1372.5 | ss_hot and fs_hot, 33 errors each (signoff) | in a schematic run at ss_hot, bias followed the envelope down on a space (1.015 V to 0.878 V while env fell 197 mV in about 0.5 us), so shaper stayed high; the loop discharged bias at 0.48 V/us to 0.69 V/us | slew_max |
 | 1540.0 | typ (14 errors) and ff_cold (34), quick runs | OUT fell for 21 ns at rising edges, because shaper carried 0.42 V of carrier ripple; the ripple gain from env to shaper was 1.98 to 2.35 | shaper_ripple_max |
 | 1455.8 | sf_cold (22) and fs_hot (4), quick runs; at ff_cold ngspice stopped at 5.5 us with a time step too small at rect | the same glitches at a ripple gain of 1.66 to 2.04, with a slew of up to 0.30 V/us | both of the above |
 | 1522.45 | the idle_space case (60 spaces at ff, 125 °C, 3.3 V): 53 errors; every signoff row met, also in the 40 samples | with M9 at 9.75 um, shaper sat 0.23 V above vss on the space and bias drooped until shaper rose | M9 fixed at 20 um |
