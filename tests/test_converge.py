@@ -65,6 +65,15 @@ def test_stress_figures_within_10_mv(name):
     assert len(compare(reference, reference | {name: 2.9895})) == 1
 
 
+@pytest.mark.parametrize("name", ["vh_mv", "vl_mv", "dv_mv"])
+def test_threshold_figures_within_1_mv(name):
+    reference = {name: 91.0}
+    assert compare(reference, {name: 91.99}) == [] and compare(reference, {name: 90.01}) == []
+    for outside in (92.01, 89.99):
+        faults = compare(reference, {name: outside})
+        assert len(faults) == 1 and faults[0].startswith(name)
+
+
 def test_relative_bound_scales_with_the_reference_not_the_trial():
     # 10.0 to 10.204 is 2.04 % of the reference; 10.204 to 10.0 is 2.0 % of the trial
     assert len(compare(moved("idd_ua", 10.0), moved("idd_ua", 10.204))) == 1

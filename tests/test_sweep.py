@@ -47,9 +47,18 @@ def test_missing_netlist_is_an_error(tmp_path):
 
 def test_failed_run_is_an_error(tmp_path):
     netlist = tmp_path / "shaper.spice"
-    netlist.write_text(".subckt askdemod_shaper env shaper vdd vss\nR1 env shaper 1k\n.ends\n")
+    netlist.write_text(".subckt askdemod_shaper env shaper vdd vss\n"
+                       "XM3 shaper bias env env sg13_hv_pmos w=2u l=0.5u ng=1 m=1\nR1 env shaper\n.ends\n")
     with pytest.raises(sweep.SweepError, match="ngspice failed"):
         sweep.run(tmp_path / "run", netlist=netlist)
+
+
+def test_netlist_without_m3_stops_before_ngspice(tmp_path):
+    netlist = tmp_path / "shaper.spice"
+    netlist.write_text(".subckt askdemod_shaper env shaper vdd vss\nR1 env shaper 1k\n.ends\n")
+    with pytest.raises(sweep.SweepError, match="shaper.spice: no M3"):
+        sweep.run(tmp_path / "run", netlist=netlist)
+    assert not (tmp_path / "run" / "shaper_sweep.log").exists()
 
 
 # ------------------------------------------------------------------------------

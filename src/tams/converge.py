@@ -31,6 +31,9 @@ RULE = {
     "width_error_pct":  ("absolute", 0.5),
     "forward_bias_v":   ("absolute", 0.010),
     "device_voltage_v": ("absolute", 0.010),
+    "vh_mv":            ("absolute", 1.0),
+    "vl_mv":            ("absolute", 1.0),
+    "dv_mv":            ("absolute", 1.0),
 }
 
 
