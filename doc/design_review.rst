@@ -638,15 +638,16 @@ each, with the test or run that keeps each fixed and whether it exists yet.
        test_table_in_double_precision_is_an_error.
    * - R11
      - The M3 fault edited only sizes.toml.
-     - Built, and the fault is not caught. make writes sizes.toml into
-       the xschem properties, the netlists and the layout, and the faulted
-       copy passes drc and lvs, so nothing before the row fails. The
-       self-sampled loop moves bias for the weaker M3, so prbs240k decodes
-       every bit at the five corners and the item stays open in
-       signoff/pending (reports/askdemod_sizing.md, section 6).
+     - Built, and the fault is caught. make writes sizes.toml into the
+       xschem properties, the netlists and the layout, and the faulted copy
+       passes drc, lvs and pex, so nothing before the row fails. prbs240k
+       still decodes every bit, because the self-sampled loop moves bias for
+       the weaker M3, so the fault is judged on the shaper's hysteresis
+       (section 9).
      - tests/test_netlists.py::test_sizes,
        tests/test_layout.py::test_no_size_typed and the [[fault]]
-       m3_cut_to_m4_width of signoff/askdemod.toml, run by every
+       m3_cut_to_m4_width of signoff/askdemod.toml, which fails
+       spec:shaper_hysteresis_max in every
        ``signoff run signoff/askdemod.toml``.
 
 6 Findings of the review of the driver repair
@@ -803,5 +804,77 @@ With M3 at the width of M4 the faulted copy passes drc and lvs, and
 prbs240k decodes every bit at the five corners with the latency up to
 476 ns at ss_hot, against 367 ns for the sized cell. The self-sampled loop
 moves bias until the weaker M3 balances it again, so the threshold follows
-M3. signoff lists the fault as not caught, and it stays open in
-signoff/pending (reports/askdemod_sizing.md, section 6).
+M3. The fault was then judged on bit_errors_240k and was not caught. It is
+now judged on the shaper's hysteresis and caught (section 9).
+
+9 Shaper thresholds after extraction
+====================================
+
+signoff runs the shaper sweep deck as the bench shaper_thresholds on the
+extracted askdemod_shaper at the five locked corners, each from the mark
+envelope simulated for the extracted askdemod at that corner, and the rows
+shaper_hysteresis_min and shaper_hysteresis_max hold ΔV to the window of
+specs/askdemod.toml (reports/askdemod_shaper.md, section 6). The runs below
+were made at commit ec7c281.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ΔV (mV)
+     - ΔV with M3 at M4's width (mV)
+   * - typ
+     - 91.3
+     - 225.0
+   * - ss_hot
+     - 73.1
+     - 227.6
+   * - ff_cold
+     - 120.8
+     - 251.0
+   * - sf_cold
+     - 83.1
+     - 191.7
+   * - fs_hot
+     - 111.0
+     - 290.8
+
+The findings of the review of the sizer repair that this work answers are
+listed below. The parts that belong to the sizer are open until it is
+repaired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 20 48
+
+   * - No.
+     - Finding
+     - State
+     - Test or run
+   * - R23
+     - The catch of m3_cut_to_m4_width held only for the sizing of its
+       time, and a finger of M3 could fall under the generator's 0.15 um.
+     - In part. The patch gives M3 the width and finger count of M4, and
+       the fault fails spec:shaper_hysteresis_max at all five corners,
+       after drc, lvs and pex pass on the copy. Equation (4) puts the
+       faulted ΔV above 150 mV plus its 40 mV tolerance at four corners for
+       today's sizes. The sizer does not yet hold that bound for a
+       candidate.
+     - tests/test_thresholds.py: test_patch_gives_m3_the_width_and_fingers_of_m4,
+       test_patch_keeps_every_finger_drawable and
+       test_faulted_hysteresis_clears_the_window (equation (4) at every
+       locked corner, and against the sweep of the faulted shaper at typ);
+       the [[fault]] m3_cut_to_m4_width, which signoff lists as caught.
+   * - R24
+     - The envelope levels of a follower at the current of M15 read
+       0.1 V to 0.15 V high.
+     - In part. The bench reads the mark level that
+       designs/askdemod/benches/envelope_levels.sh simulated on the
+       extracted askdemod, recorded with the SHA-256 of sizes.toml, and
+       never an equation's level. The sizer still reads the schematic
+       levels of specs/askdemod.toml, 17 mV to 24 mV above the extracted
+       ones, and has no rectifier equations yet.
+     - tests/test_thresholds.py: test_levels_belong_to_the_committed_sizes,
+       test_levels_are_simulated_on_the_extracted_cell_at_every_locked_corner
+       and test_extracted_hysteresis_against_the_schematic (ΔV at typ
+       within 10 mV of the sweep on the schematic netlist, 0.9 mV apart).

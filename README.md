@@ -38,7 +38,7 @@ GDS, Magic views, netlists, waveforms and logs are written to build/ and are nev
 
 The flow starts from device tables of the kit's models. `tams lut sg13_hv_nmos sg13_hv_pmos --corners typ,ss,ff,sf,fs` sweeps both devices over bias, width and length at -40 °C, 27 °C and 125 °C with one ngspice process a corner, and `tams moscap sg13_hv_pmos --vgs=-3.3:3.3` writes the C(V) table of the shorted MOS capacitor, which reaches below 0 V because M11 sits in accumulation. tams.lut and tams.moscap interpolate them for the sizer, and `tams lookup` prints one point from the shell. Grid, conventions and accuracy are given in doc/device_tables.rst.
 
-`tams size askdemod` solves equations (1) to (4) of the reference paper for the shaper with the table currents at each locked corner of signoff/askdemod.limits.toml and prints V_SPH, bias, V_L, the equation (4) hysteresis and the table and square-law strength ratios (`--mark` sets the mark envelope, `--target` a hysteresis for which the M4-to-M3 ratio is given). `python3 -m tams.size.sweep` writes and runs the shaper sweep deck against which tests/test_equation4.py holds them, and tams.size.divider gives the carrier ripple on bias. The results are in reports/askdemod_shaper.md. `make footprints` draws every device kind over a grid of total W, L and ng in Magic into src/tams/data/footprints.csv (generated and committed), and `python3 -m tams.area designs/askdemod/sizes.toml --drawn build/gds` estimates each cell's bounding box by running its layout script with those footprints, beside the drawn box (reports/askdemod_area.md).
+`tams size askdemod` solves equations (1) to (4) of the reference paper for the shaper with the table currents at each locked corner of signoff/askdemod.limits.toml and prints V_SPH, bias, V_L, the equation (4) hysteresis and the table and square-law strength ratios (`--mark` sets the mark envelope, `--target` a hysteresis for which the M4-to-M3 ratio is given). `python3 -m tams.size.sweep` writes and runs the shaper sweep deck against which tests/test_equation4.py holds them, and tams.size.divider gives the carrier ripple on bias. The results are in reports/askdemod_shaper.md. signoff runs the same deck as the bench shaper_thresholds on the extracted askdemod_shaper at the five locked corners (`python3 -m tams.size.sweep --signoff`), each from the mark envelope that `designs/askdemod/benches/envelope_levels.sh extracted` simulated for the extracted askdemod and recorded in designs/askdemod/benches/envelope_levels.toml with the hash of sizes.toml. The rows shaper_hysteresis_min and shaper_hysteresis_max hold its ΔV to the window of specs/askdemod.toml, and the script must be run again whenever sizes.toml changes, which a test enforces. `make footprints` draws every device kind over a grid of total W, L and ng in Magic into src/tams/data/footprints.csv (generated and committed), and `python3 -m tams.area designs/askdemod/sizes.toml --drawn build/gds` estimates each cell's bounding box by running its layout script with those footprints, beside the drawn box (reports/askdemod_area.md).
 
 `tams size askdemod --spec specs/askdemod.toml --objective area` sizes the shaper and its loop (M3, M4, M5, M9, M10 and M11) for the smallest estimated bounding box of the top cell. Every target of specs/askdemod.toml (margin of V_L above the space envelope, hysteresis window, carrier ripple on bias and on shaper, settling, the rate at which the loop discharges bias, supply current, and the 4000 um2 limit less the estimate's error) is held at the five locked corners with the table values. The search is a differential evolution with the seed and the number of evaluations of the spec, and it prints its progress. The best three sizings are drawn in Magic and the one with the smallest drawn box is written to designs/askdemod/sizes.toml, whose header names the command. The rectifier and the driver keep the sizes that the spec fixes. The sizing and its checks are in reports/askdemod_sizing.md.
 

@@ -74,7 +74,35 @@ On a space after a mark, equation (7)'s assumptions hold. The test holds env at 
 
 The capacitive divider of the tables lies 7 % below AC with shaper held, which leaves out the junction of M5's drain on bias to its well on env. The bare form is 71 % low, because M3 is below threshold, so C_gs3 is little more than overlap and the gate-bulk part over M3's well couples most.
 
-## 6 Commands
+## 6 Thresholds on the extracted netlist
+
+signoff runs the sweep deck as the bench shaper_thresholds on the extracted askdemod_shaper at the five locked corners (`python3 -m tams.size.sweep --signoff`, a command bench, because extraction renumbers the devices and the deck must name M3 to read its threshold). M3 is found in the netlist by its terminals. Each corner's sweep starts from the mark envelope that `designs/askdemod/benches/envelope_levels.sh extracted` simulated for the extracted askdemod at commit b58559c, recorded in designs/askdemod/benches/envelope_levels.toml with the SHA-256 of sizes.toml. The bench reads the level as recorded, so a faulted copy is judged on its thresholds alone, and tests/test_thresholds.py fails when the recorded hash differs from the committed sizes.toml. The rows shaper_hysteresis_min and shaper_hysteresis_max of signoff/askdemod.toml hold ΔV to the window of specs/askdemod.toml, 50 mV to 150 mV.
+
+The extracted envelope lies 17 mV to 24 mV below that of the schematic netlist at every corner, mark and space alike. The schematic levels, run again with `envelope_levels.sh schematic` on the netlist of commit 730e3a2, whose circuit and sizes commit ec7c281 keeps, equal the table of section 3 to its third decimal. The levels are given in the following table.
+
+| Corner | Mark, extracted (V) | Space, extracted (V) | Mark, schematic (V) | Space, schematic (V) |
+|---|---|---|---|---|
+| typ | 1.7361 | 1.5362 | 1.7581 | 1.5560 |
+| ss_hot | 1.6988 | 1.5015 | 1.7180 | 1.5186 |
+| ff_cold | 1.7473 | 1.5501 | 1.7693 | 1.5706 |
+| sf_cold | 1.7344 | 1.5297 | 1.7580 | 1.5516 |
+| fs_hot | 1.7227 | 1.5297 | 1.7417 | 1.5470 |
+
+The figures of the bench at commit ec7c281 (`signoff sim signoff/askdemod.toml shaper_thresholds --samples 0`) are given below, beside the same sweep on the schematic netlist at the same mark level (`python3 -m tams.size.sweep --run DIR --corner C --mark M`) and the bench on a copy with the fault m3_cut_to_m4_width (the patch applied, `make netlists layout`, then the same signoff command). V_L lies 76 mV (ff_cold) to 124 mV (ss_hot) above the extracted space envelope.
+
+| Corner | V_H (mV) | V_L (mV) | ΔV (mV) | ΔV, schematic (mV) | V_L, faulted (mV) | ΔV, faulted (mV) |
+|---|---|---|---|---|---|---|
+| typ | 1736.1 | 1644.8 | 91.3 | 92.1 | 1511.1 | 225.0 |
+| ss_hot | 1698.8 | 1625.7 | 73.1 | 73.3 | 1471.2 | 227.6 |
+| ff_cold | 1747.3 | 1626.5 | 120.8 | 121.9 | 1496.3 | 251.0 |
+| sf_cold | 1734.4 | 1651.3 | 83.1 | 84.1 | 1542.7 | 191.7 |
+| fs_hot | 1722.7 | 1611.7 | 111.0 | 111.7 | 1431.9 | 290.8 |
+
+Both rows are met at every corner, with 29 mV to spare under the top of the window at ff_cold and 23 mV above its bottom at ss_hot. The faulted copy passes drc, lvs and pex and misses shaper_hysteresis_max at all five corners, by 42 mV (sf_cold) to 141 mV (fs_hot), so signoff lists the fault as caught. Equation (4) with the faulted sizes predicts 170 mV (sf_cold) to 257 mV (fs_hot) at the recorded levels, above the top of the window plus the 40 mV that tests/test_equation4.py allows the equation at every corner but sf_cold, and 201 mV at typ against 227 mV from the schematic sweep (tests/test_thresholds.py::test_faulted_hysteresis_clears_the_window).
+
+The extracted ΔV at typ is held against the schematic sweep within 10 mV (tests/test_thresholds.py::test_extracted_hysteresis_against_the_schematic, 0.9 mV apart). The bench's settings are those of the sweep deck (0.5 ns maximum step, xmu 0.3), converged against a 0.1 ns reference with reltol 1e-4 (reports/bench_times.md, section 2.4).
+
+## 7 Commands
 
 | Figure | Command |
 |---|---|
@@ -84,3 +112,6 @@ The capacitive divider of the tables lies 7 % below AC with shaper held, which l
 | section 3, thresholds | `tams size askdemod --mark M` and `python3 -m tams.size.sweep --run build/sweep/C --corner C --mark M` |
 | section 4 | `python3 -m pytest -s tests/test_equation4.py -k against_the_sweep` |
 | section 5 | `python3 -m pytest -s tests/test_divider.py` |
+| section 6, levels | `designs/askdemod/benches/envelope_levels.sh extracted` and `designs/askdemod/benches/envelope_levels.sh schematic` |
+| section 6, thresholds | `signoff sim signoff/askdemod.toml shaper_thresholds --samples 0` |
+| section 6, prediction | `python3 -m pytest -s tests/test_thresholds.py -k faulted` |

@@ -123,7 +123,7 @@ tests/faults/m3_cut_to_m4_width.patch sets the W of M3 to that of M4 (0.3 um) in
 | sf_cold | 0 | 273 | 203 | 0.31 |
 | fs_hot | 0 | 442 | 328 | 5.58 |
 
-The self-sampled loop moves bias down until the weaker M3 balances the loop again, so the threshold follows M3 and only the latency shows the fault. The fault stays planted and open in signoff/pending, and the cell is not made weaker to catch it.
+The self-sampled loop moves bias down until the weaker M3 balances the loop again, so the threshold follows M3 and only the latency shows the fault. The fault stays planted and open in signoff/pending, and the cell is not made weaker to catch it. Since commit ec7c281 the fault is judged on the row shaper_hysteresis_max of the extracted shaper's thresholds, where it is caught at all five corners (Shaper thresholds of askdemod, section 6).
 
 ## 7 Sizings that failed the benches
 

@@ -100,6 +100,25 @@ At those settings the run missed the false mark that the reference shows, and it
 
 The 16-bit start-up benches judge their latency on the few edges from bit 4, and at the 5 ns settings of LINK_240K before the inner-rail driver it was 2.0 % (start_space, ff_cold) to 4.1 % (start_mark3, fs_hot) away from the reference. With the kit's charge tolerance and truncation factor (5 ns, xmu = 0.3, START_240K in tams.bench) both converged at every corner, with `python3 -m tams.converge start_space --runs build/signoff/askdemod.sim.start_space/spec/start_space --corners ff_cold,typ,ss_hot,sf_cold,fs_hot --out build/converge_stress --trial step=5e-9,xmu=0.3` and the same for start_mark3. A 2.5 ns step with the other settings of LINK_240K (the present LINK_240K) also converged, at about 13 % more CPU. ngspice's own damping (xmu = 0.5) failed at every corner, with iin_peak_ua up to five times the reference. Every bit_errors and first_valid_bit figure equalled the reference's: start_space printed 3 errors and first valid bit 8 at every corner, start_mark3 no error and first valid bit 1 or 2.
 
+### 2.4 shaper_thresholds
+
+The bench sweeps the extracted shaper alone for 2.05 us, so its cost is small against a unit. Its settings (0.5 ns maximum step, xmu = 0.3) already have half the step of the link benches' reference, so its reference is a 0.1 ns step with reltol = 1e-4. The pass rule holds vh_mv, vl_mv and dv_mv within 1 mV of the reference, a fiftieth of the window's width. The run below was made with `python3 -m tams.size.sweep --converge RUNS --jobs 5`, where RUNS holds the run folders that `signoff sim signoff/askdemod.toml shaper_thresholds --samples 0` wrote from the tree of commit ec7c281, with signoff's header and extracted netlist of each corner. Five runs shared the machine.
+
+| Corner | Settings | CPU s | vh_mv | vl_mv | dv_mv |
+|---|---|---|---|---|---|
+| typ | bench | 0.73 | 1736.10 | 1644.84 | 91.26 |
+| typ | reference | 1.88 | 1736.10 | 1644.85 | 91.25 |
+| ss_hot | bench | 0.56 | 1698.80 | 1625.69 | 73.11 |
+| ss_hot | reference | 2.33 | 1698.80 | 1625.69 | 73.11 |
+| ff_cold | bench | 0.70 | 1747.30 | 1626.46 | 120.83 |
+| ff_cold | reference | 1.88 | 1747.30 | 1626.59 | 120.71 |
+| sf_cold | bench | 0.53 | 1734.40 | 1651.32 | 83.08 |
+| sf_cold | reference | 2.30 | 1734.40 | 1651.33 | 83.07 |
+| fs_hot | bench | 0.52 | 1722.70 | 1611.72 | 110.98 |
+| fs_hot | reference | 1.91 | 1722.70 | 1611.72 | 110.98 |
+
+Every corner converged. The largest difference is 0.13 mV in vl_mv and dv_mv at ff_cold. vh_mv is the recorded mark level itself and equals it in every run.
+
 ## 3 Whole run on two cores
 
 The run below was made at commit a2f3271; reports/ci_budget.md holds the latest.

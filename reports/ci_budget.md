@@ -99,3 +99,31 @@ The sizer re-run (`make size-check`) and the fault m3_cut_to_m4_width were added
 | Whole run | 2,549 |
 
 The sizing step takes 2 minutes, and the new fault about 5 of the 5.2 minutes of the faults step. The CI run of commit 7764fc6, without either, took 39 min 37 s on the same host class, so the hosts' spread is as large as the two steps. The run stays under the 50 minutes that the plan asks for, with 7.5 minutes to spare. The stretch benches and the preamplifier's runs do not fit in what is left at today's unit (section 6).
+
+## 8 Run with the shaper thresholds
+
+The bench shaper_thresholds and the rows shaper_hysteresis_min and shaper_hysteresis_max were added, and the fault m3_cut_to_m4_width now fails spec:shaper_hysteresis_max, which signoff simulates alone, so the faulted copy runs five sweeps of the shaper in place of five prbs240k runs. `bash .ci/run` was run on a fresh clone of commit ec7c281, with an empty HOME, an environment cleared to PATH, PDK_ROOT and PYTHON_EXE, and restricted to two cores with `taskset -c 0,1`. It took 40 min 21 s of wall time (2,421 s, with 4,486 s of user CPU), passed 469 tests with the five expected xfails, reproduced the committed sizes.toml, and ended with SIGNOFF OPEN and exit 0. The sign-off left the run folders given in the following table.
+
+| Bench | Run folders | Of which |
+|---|---|---|
+| prbs240k | 47 | 5 corners, ss_hot and sf_cold again at 3.3 V, 40 mismatch samples at typ |
+| start_space | 5 | 5 corners |
+| start_mark3 | 5 | 5 corners |
+| shaper_thresholds | 5 | 5 corners |
+| estimate | 5 | one command, no corner |
+
+The faulted copy of m3_cut_to_m4_width ran shaper_thresholds alone at the five corners. The parts of the run are given in the following table, taken from the times of the files that each step wrote.
+
+| Step | Wall time, s |
+|---|---|
+| virtual environment | 22 |
+| device tables (`make luts`) | 124 |
+| sizing again and comparison (`make size-check`) | 97 |
+| netlists and layout | 4 |
+| pytest (469 tests) | 145 |
+| KLayout LVS | 15 |
+| signoff spec, 62 runs and the estimate, with lock, drc, lvs and pex alongside | 1,992 |
+| signoff faults (beta_swap, and m3_cut_to_m4_width with its build and five sweeps) | 18 |
+| Whole run | 2,421 |
+
+The faults step fell from 312 s (section 7) to 18 s, so the fault no longer costs five units. The spec step rose from 1,746 s to 1,992 s although the new bench adds only five sweeps of about 0.6 s of CPU each (reports/bench_times.md, section 2.4), so this host ran the link decks more slowly than the host of section 7. The 62 runs at 1,992 s on two cores put the unit at about 79 s during the run (about 51 units, counting a start-up run as 0.37). The prbs240k deck of ff_cold from this run, run again alone after it with `/usr/bin/time taskset -c 3 ngspice -b run.sp` beside the kit's .spiceinit, took 101 s of CPU, which does not fit the spec step, so the speed of this host also changed from one hour to the next. At either unit the stretch benches and the preamplifier do not fit until the bench step comes down.
