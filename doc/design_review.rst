@@ -201,7 +201,7 @@ below with the test or run that keeps each fixed.
      - Built. Counts must be equal, idd_ua and latency_ns within 2 %,
        iin_peak_ua within 5 %, vol_pct and voh_pct within 0.2 % of VDD,
        width_error_pct within 0.5 % of a bit, and the stress figures within
-       10 mV.
+       5 mV (10 mV until the search for a 5 ns step, section 4.3).
      - tams.converge (RULE), tests/test_converge.py, and the convergence
        table in reports/bench_times.md, section 2.
    * - R15
@@ -519,6 +519,33 @@ fs_hot (12 mV from the reference, against 10 mV allowed), and three of the
 inverter switches. With a 2.5 ns step and the other settings kept, the bench
 converged at all five corners and every sample ran to the end. The runs and
 their cost are given in reports/bench_times.md, section 2.1.
+
+A later search for a 5 ns step that every run finishes found none that agrees
+with the reference (reports/bench_times.md, section 5, runs on the tree of
+commit 57907c5). The runs that stop at 5 ns stop with a time step too small at
+the piece of shaper that the extraction puts at a terminal of M5, which joins
+the rest of shaper through a 17 ohm wire resistor and has no capacitor of its
+own, 180 ns to 222 ns after a mark-to-space edge, while shaper falls through
+the lower threshold of the Schmitt inverter. The last 21.8 ns before the stop
+of typ sample 2 took 1,432 Newton iterations for 4 accepted and 14 rejected
+time points, against 3.6 iterations a point before. Two nominal corners stop
+the same way at other 5 ns settings, so the stop belongs to the step, not to
+the samples. No run stopped at 2.5 ns.
+
+device_voltage_v at fs_hot and at ss_hot at 3.3 V is |VGD| of the
+rectifier's NMOS at the deepest trough of rect, 89.8 ns after a space-to-mark
+edge in the reference. Each bit edge is a breakpoint of the amplitude source,
+so the time points fall at the same offset from every such edge, 91.25 ns at
+2.5 ns and 92.1 ns to 92.3 ns at 5 ns, and the step reads the peak 8.1 mV to 20 mV
+short at every repeat alike. At a 5 ns step with ngspice's own damping the
+run printed 3.508 V at ff_cold against 3.175 V in the reference, with every
+count equal, which is now a case of the pass rule. The pass rule holds the
+stress figures within 5 mV since this search; under it the committed settings
+miss by 5.2 mV to 8.5 mV at fs_hot, sf_cold and ss_hot at 3.3 V, and by 0.72 %
+of a bit in width_error_pct at sf_cold at 3.3 V, a corner that earlier
+convergence tables did not run. These stay listed as a miss. Every figure of
+the committed settings and of the reference meets its limit at all seven
+corners.
 
 5 Findings of the plan's review
 ===============================
@@ -878,3 +905,18 @@ repaired.
        test_levels_are_simulated_on_the_extracted_cell_at_every_locked_corner
        and test_extracted_hysteresis_against_the_schematic (ΔV at typ
        within 10 mV of the sweep on the schematic netlist, 0.9 mV apart).
+   * - R25
+     - Confirmation verdicts could outlive the settings and drawings they
+       were made on.
+     - In part, the bench step only. The step was settled before the
+       confirmed sizer runs: no 5 ns setting agreed with the reference, so
+       prbs240k keeps the 2.5 ns step on which confirmation will run
+       (section 4.3). The hashes of sizes.toml and of each deck with its
+       settings on every record and report, their check in size-check and
+       make datasheet, and the run again of a stopped run at the fine
+       reference come with the confirmed sizer.
+     - reports/bench_times.md, section 5;
+       tests/test_converge.py::test_device_voltage_invented_by_the_step_is_caught
+       and test_committed_prbs240k_settings_against_the_reference (xfail).
+       The size-check on a copy with prbs240k's step changed and a deck made
+       to stop are not written yet.

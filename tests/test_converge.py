@@ -2,6 +2,7 @@
 # test_converge.py   pass rule and decks of the convergence test
 # ==============================================================================
 
+import json
 from pathlib import Path
 
 import pytest
@@ -57,12 +58,13 @@ def test_bounds_in_both_directions(name, inside, outside):
 
 
 @pytest.mark.parametrize("name", ["forward_bias_v", "device_voltage_v"])
-def test_stress_figures_within_10_mv(name):
+def test_stress_figures_within_5_mv(name):
     reference = REFERENCE | {name: 3.0}
-    assert compare(reference, reference | {name: 3.0095}) == []
-    assert compare(reference, reference | {name: 2.9905}) == []
-    assert len(compare(reference, reference | {name: 3.0105})) == 1
-    assert len(compare(reference, reference | {name: 2.9895})) == 1
+    assert compare(reference, reference | {name: 3.0049}) == []
+    assert compare(reference, reference | {name: 2.9951}) == []
+    for outside in (3.0051, 2.9949):
+        faults = compare(reference, reference | {name: outside})
+        assert len(faults) == 1 and faults[0].startswith(name)
 
 
 @pytest.mark.parametrize("name", ["vh_mv", "vl_mv", "dv_mv"])
@@ -100,6 +102,42 @@ def test_figure_without_rule_is_an_error():
 def test_zero_reference_of_relative_figure_is_an_error():
     with pytest.raises(ConvergeError, match="idd_ua is 0 in the reference"):
         compare(moved("idd_ua", 0.0), moved("idd_ua", 0.0))
+
+
+# ------------------------------------------------------------------------------
+# Real runs of prbs240k
+# ------------------------------------------------------------------------------
+
+def real_run(name):
+    """Reference and trial figures of one corner, copied from the result.json files of a tams.converge call."""
+    record = json.loads((CASES / f"{name}.json").read_text())
+    return record["reference"], record["trial"]
+
+
+def test_device_voltage_invented_by_the_step_is_caught():
+    # 5 ns with ngspice's own damping at ff_cold: every count and the supply
+    # current agree, the latency is 1.8 % short, and the rect trough reads
+    # 3.508 V against 3.175 V in the reference
+    reference, trial = real_run("xmu05_ff_cold")
+    faults = compare(reference, trial)
+    assert [fault.split()[0] for fault in faults] == ["device_voltage_v", "iin_peak_ua"]
+    assert "0.3326 apart" in faults[0]
+    for name in ("bit_errors", "first_valid_bit"):
+        assert trial[name] == reference[name]
+
+
+def test_real_run_fails_in_both_orders():
+    reference, trial = real_run("xmu05_ff_cold")
+    assert [fault.split()[0] for fault in compare(trial, reference)] == ["device_voltage_v", "iin_peak_ua"]
+
+
+@pytest.mark.xfail(strict=False, reason="the committed prbs240k settings (2.5 ns, xmu 0.3, chgtol 5e-13, trtol 1) "
+                   "read device_voltage_v 8.5 mV under the reference at fs_hot, 8.1 mV at ss_hot at 3.3 V and "
+                   "5.2 mV at sf_cold, and width_error_pct 0.72 % of a bit over it at sf_cold at 3.3 V; no setting "
+                   "tried at the same cost or less agreed (Bench times, section 5)")
+@pytest.mark.parametrize("name", ["bench_fs_hot", "bench_ss_hot_vdd_3v3", "bench_sf_cold", "bench_sf_cold_vdd_3v3"])
+def test_committed_prbs240k_settings_against_the_reference(name):
+    assert compare(*real_run(name)) == []
 
 
 # ------------------------------------------------------------------------------

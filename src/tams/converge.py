@@ -20,6 +20,9 @@ KIT_INIT = kit.spiceinit()
 
 # How far a figure may move from the reference: (kind, bound). Relative bounds
 # are fractions of the reference value; absolute ones are in the figure's unit.
+# The stress figures are held to 5 mV: a coarse step misses the narrow trough
+# of rect that sets device_voltage_v, or invents one, while every link figure
+# still agrees (Design review of askdemod, section 4.3).
 RULE = {
     "bit_errors":       ("equal",    0),
     "first_valid_bit":  ("equal",    0),
@@ -29,8 +32,8 @@ RULE = {
     "vol_pct":          ("absolute", 0.2),
     "voh_pct":          ("absolute", 0.2),
     "width_error_pct":  ("absolute", 0.5),
-    "forward_bias_v":   ("absolute", 0.010),
-    "device_voltage_v": ("absolute", 0.010),
+    "forward_bias_v":   ("absolute", 0.005),
+    "device_voltage_v": ("absolute", 0.005),
     "vh_mv":            ("absolute", 1.0),
     "vl_mv":            ("absolute", 1.0),
     "dv_mv":            ("absolute", 1.0),

@@ -23,7 +23,7 @@ The cost at commit e2151cc, with the earlier driver and the 5 ns step, was 26.8 
 
 ## 2 Convergence
 
-The settings of each bench were converged against the fine reference of 1 ns maximum step and reltol 1e-4, at the kit's charge tolerance and with the same damping (xmu = 0.3). The pass rule is that of tams.converge: counts equal, idd_ua and latency_ns within 2 % of the reference, iin_peak_ua within 5 %, vol_pct and voh_pct within 0.2 % of VDD, width_error_pct within 0.5 % of a bit, and forward_bias_v and device_voltage_v within 10 mV.
+The settings of each bench were converged against the fine reference of 1 ns maximum step and reltol 1e-4, at the kit's charge tolerance and with the same damping (xmu = 0.3). The pass rule is that of tams.converge: counts equal, idd_ua and latency_ns within 2 % of the reference, iin_peak_ua within 5 %, vol_pct and voh_pct within 0.2 % of VDD, width_error_pct within 0.5 % of a bit, and forward_bias_v and device_voltage_v within 5 mV. The bound of the stress figures was 10 mV when the tables of sections 2.1 to 2.3 were made; under 5 mV the committed prbs240k settings miss at four of seven corners (section 5.4).
 
 ### 2.1 prbs240k
 
@@ -42,7 +42,7 @@ The chosen settings (2.5 ns maximum step, xmu = 0.3, chgtol = 5e-13, trtol = 1, 
 | fs_hot | bench | 64.2 | 109,359 | 34 | 0 | 2 | 6.929 | 327.6 | 54.84 | 0.0092 | 4.305 | 0.0398 | 3.172 |
 | fs_hot | reference | 189.9 | 283,330 | 22,742 | 0 | 2 | 6.939 | 326.4 | 54.69 | 0.0096 | 4.292 | 0.0406 | 3.181 |
 
-Every corner converged. The largest differences are 0.58 % in latency_ns (ff_cold), 0.34 % in iin_peak_ua (ff_cold), 0.036 % of a bit in width_error_pct (typ), 1.1 mV in forward_bias_v (ff_cold) and 8.5 mV in device_voltage_v (fs_hot). voh_pct is 99.996 % or more in every run. All 40 mismatch samples of `signoff run signoff/askdemod.toml` and of `signoff sim signoff/askdemod.toml prbs240k --seed 20270101` ran to the end at these settings.
+Every corner converged under the bound of that time. The largest differences are 0.58 % in latency_ns (ff_cold), 0.34 % in iin_peak_ua (ff_cold), 0.036 % of a bit in width_error_pct (typ), 1.1 mV in forward_bias_v (ff_cold) and 8.5 mV in device_voltage_v (fs_hot). voh_pct is 99.996 % or more in every run. All 40 mismatch samples of `signoff run signoff/askdemod.toml` and of `signoff sim signoff/askdemod.toml prbs240k --seed 20270101` ran to the end at these settings.
 
 The settings of the earlier driver (5 ns, xmu = 0.3, chgtol = 5e-13, trtol = 1) did not converge on the inner-rail driver, and three of the 40 samples of a whole signoff run (typ samples 2, 16 and 31) stopped with a time step too small at the shaper node while the Schmitt inverter switched. The trials below were run with `python3 -m tams.converge prbs240k ... --trial SETTINGS` on the same run folders, at all five corners, up to eight runs sharing the machine. The three stopped samples were run again alone at some of the settings, from their own decks.
 
@@ -141,3 +141,95 @@ The following table projects the CI budget of the plan (architecture section 11)
 | Runs in all | 135.5 | 65.7 | 32.9 |
 
 With the plan's 19 minutes for installation, tables, sizing, pytest and the layout checks, the whole run is projected at 51.9 minutes on two cores, 8.1 minutes inside the 60. The preamplifier's 70 units are the largest part and are only an estimate until its benches exist.
+
+## 5 The search for a 5 ns step
+
+The prbs240k unit was to come down to about 40 s of CPU, at most 45 s on the slower host class, with a setting that every mismatch sample and every corner finishes, that passes the pass rule of tams.converge at every corner and that holds the stress figures within 5 mV of the reference. No setting tried does all of this. The committed settings (LINK_240K: 2.5 ns, xmu = 0.3, chgtol = 5e-13, trtol = 1) stay, start_space and start_mark3 keep START_240K, and the pass rule now holds forward_bias_v and device_voltage_v to 5 mV (RULE in tams.converge). Under that rule the committed settings miss at four of the seven corners (section 5.4), which is listed as a miss (tests/test_converge.py::test_committed_prbs240k_settings_against_the_reference, a non-strict xfail).
+
+### 5.1 Runs
+
+All runs of this section were made on the tree of commit 57907c5 on one 8-core AMD EPYC machine, on which the prbs240k deck of ff_cold took 104.4 s of CPU alone (section 5.5), 1.51 times the 69.1 s of section 1 and 1.46 times the 71.5 s of the slower host class, so the figures compare only among themselves.
+
+- `signoff sim signoff/askdemod.toml prbs240k --samples 40 --out RUNS -j 8` wrote the decks and extracted netlists of the five corners, ss_hot and sf_cold at 3.3 V and the 40 samples. All 47 runs ran to the end, and every prbs240k row was met, as in CI.
+- `python3 -m tams.converge prbs240k --runs RUNS/spec/prbs240k --corners ff_cold,fs_hot,ss_hot_vdd_3.3,sf_cold,typ,ss_hot,sf_cold_vdd_3.3 --out OUT --jobs J [--trial SETTINGS]` ran each setting at the seven corners against the reference (1 ns, xmu = 0.3, reltol = 1e-4), which the first call ran and the others reused. Up to eight runs shared the machine, so the CPU times of the tables in sections 5.3 and 5.4 are higher than a run alone.
+- The stopped samples were run alone from their own decks, with the run section of the earlier settings rendered by tams.converge.
+
+### 5.2 Why runs stop at 5 ns
+
+At the earlier settings (5 ns, xmu = 0.3, chgtol = 5e-13, trtol = 1) typ samples 2, 16 and 31 stop again, each with ngspice's message "Timestep too small; timestep = 6.25e-21: trouble with node xdut.shaper__label5xt1". Two nominal corners stop the same way at other 5 ns settings. The stops are given in the following table; the edge is the start of the bit in which the run stopped.
+
+| Run | Settings | Stop, us | Bit | After the edge, ns | Edge |
+|---|---|---|---|---|---|
+| typ sample 2 | 5 ns, xmu 0.3, chgtol 5e-13, trtol 1 | 87.7218 | 21 | 221.8 | mark to space |
+| typ sample 16 | same | 254.386 | 61 | 219.3 | mark to space |
+| typ sample 31 | same | 208.547 | 50 | 213.7 | mark to space |
+| sf_cold | 5 ns, xmu 0.5, chgtol 5e-13, trtol 1 | 254.361 | 61 | 194.3 | mark to space |
+| sf_cold at 3.3 V | 5 ns, xmu 0.3, chgtol 5e-13, trtol 10, reltol 1e-4 | 216.847 | 52 | 180.3 | mark to space |
+
+- The node is the piece of shaper that the extraction puts at a terminal of M5 (extracted X0, sg13_hv_pmos 0.6/0.5; in the schematic `XM5 bias bias shaper env`, diode-connected on bias, source on shaper, well on env). It joins the rest of shaper through the wire resistor Rw10 of 17.0 ohm and has no capacitor of its own in the extracted netlist, so only the charges of M5 sit on it.
+- The instant is 180 ns to 222 ns after a mark-to-space edge in every stop, while shaper falls through the lower threshold of the Schmitt inverter and OUT follows: the latency at these corners is 188 ns to 229 ns (section 5.4).
+- The Newton iterations: the deck of typ sample 2 run to 87.70 us took 64,592 iterations for 17,825 accepted and 209 rejected time points, 3.6 a point. The full run took 66,024 iterations for 17,829 accepted and 223 rejected points, so the last 21.8 ns before the stop took 1,432 iterations for 4 accepted and 14 rejected points, while the step fell from the 5 ns scale to ngspice's floor of 6.25e-21 s.
+- No run stopped at the committed 2.5 ns step: the 47 runs of RUNS and the seven runs of section 5.4. Since two nominal corners also stop at 5 ns, the stop belongs to a 5 ns step at this switching of shaper, not to the mismatch of the samples. Which of the two limits, the Newton iterations or the truncation error, cut the last steps is not in ngspice's output, and was not probed further.
+
+### 5.3 Why device_voltage_v depends on the step
+
+tams.stress was run again on the raw files of the runs of section 5.4 at fs_hot and at ss_hot at 3.3 V, with `python3 -m tams.stress --listing FOLDER/stress_devices.txt --data FOLDER/stress.raw --after 1e-6`. At both corners, in the reference, at the committed settings and at the earlier 5 ns settings, the largest device voltage is |VGD| of the rectifier's NMOS at extracted X5 (gate on rect, drain on VDD), at the deepest trough of rect, 89.8 ns to 91.6 ns after a space-to-mark edge, inside the 100 ns ramp of the carrier's amplitude: after the edges of bits 47 (reference, fs_hot), 37 (reference, ss_hot at 3.3 V), 41 (2.5 ns at both corners) and 19 (5 ns at fs_hot). The peak of |VGD| is narrow: in the reference at ss_hot at 3.3 V it reads 3.1780 V, 3.1926 V and 3.1913 V at three time points 1 ns apart. Every bit edge is a breakpoint of the amplitude source, so ngspice starts its step sequence again at each edge, and the time points fall at the same offset from every space-to-mark edge. At ss_hot at 3.3 V the point nearest the peak lies 89.82 ns after each of the eleven such edges from bit 13 to bit 53 in the reference, 91.25 ns after each in the committed run, whose |VGD| there is 3.1845 V every time, and 92.09 ns to 92.29 ns after each at the earlier 5 ns settings, at 3.1691 V to 3.1727 V. The error therefore does not average out over the 64 bits: the 2.5 ns step reads the peak 8.1 mV to 8.5 mV short at those two corners, the earlier 5 ns settings 12.0 mV and 20.0 mV short.
+
+At ff_cold the largest device voltage of the reference is |VGB| of the PMOS at extracted X14 at 187.68 us, 175.5 ns after a mark-to-space edge. With ngspice's own damping (xmu = 0.5) at 5 ns the run prints instead |VDS| of the NMOS at extracted X25, 3.508 V at 108.49 us, 161.5 ns after a mark-to-space edge, 0.333 V above the reference, while bit_errors, first_valid_bit, idd_ua and width_error_pct agree with it and latency_ns is 1.8 % short. That run is the case of the pass rule taken from a real run (tests/cases/converge/xmu05_ff_cold.json, tests/test_converge.py::test_device_voltage_invented_by_the_step_is_caught): the rule flags device_voltage_v and iin_peak_ua and nothing else, in both orders.
+
+### 5.4 Settings tried
+
+Each setting was run at the seven corners. The verdicts below are those of the pass rule with the stress figures within 5 mV; the CPU time is that of ff_cold, with up to eight runs sharing the machine.
+
+| Settings | CPU s at ff_cold | Points at ff_cold | Verdict |
+|---|---|---|---|
+| reference: 1 ns, xmu 0.3, reltol 1e-4 | 327.0 | 309,341 | - |
+| committed: 2.5 ns, xmu 0.3, chgtol 5e-13, trtol 1 | 109.6 | 109,408 | device_voltage_v 8.5 mV apart at fs_hot, 8.1 mV at ss_hot at 3.3 V, 5.2 mV at sf_cold; width_error_pct 0.72 % of a bit apart at sf_cold at 3.3 V |
+| earlier: 5 ns, xmu 0.3, chgtol 5e-13, trtol 1 | 66.3 | 56,590 | device_voltage_v 12.0 mV apart at fs_hot, 20.0 mV at ss_hot at 3.3 V, 12.4 mV at sf_cold, 6.5 mV at ss_hot; typ samples 2, 16 and 31 stop |
+| 5 ns, xmu 0.5, chgtol 5e-13, trtol 1 | 67.7 | 56,073 | device_voltage_v 333 mV apart at ff_cold; iin_peak_ua 26 % to 55 % apart at six corners; latency_ns 2.3 % apart at typ; sf_cold stops |
+| 5 ns, xmu 0.3, chgtol 5e-13, trtol 10, reltol 1e-4 | 73.5 | 56,595 | device_voltage_v 13.0 mV apart at fs_hot, 19.9 mV at ss_hot at 3.3 V, 13.3 mV at sf_cold, 6.6 mV at ss_hot; sf_cold at 3.3 V stops |
+| 5 ns, xmu 0.3, chgtol 5e-13, trtol 1, with a breakpoint every 1 ns over the first 120 ns after each space-to-mark edge | 65.3 | 63,207 | device_voltage_v 13.3 mV apart and width_error_pct 0.62 % of a bit apart at sf_cold; device_voltage_v 6.5 mV apart at ss_hot |
+
+The breakpoints of the last row were written as a trial option of tams.bench and tams.converge for this search (a voltage source with a corner every 1 ns, driving only its own node) and were not kept. They bring the trough of X5 within 3.4 mV at fs_hot and at ss_hot at 3.3 V, but not the largest device voltage of sf_cold and ss_hot, which is |VGB| of a PMOS elsewhere in the cell (extracted X17 in both references, X26 in both trial runs), and they add 12 % of time points. They were not run on the samples.
+
+The figures of the committed settings and of the reference are the following.
+
+| Corner | Settings | Points | bit_errors | first_valid_bit | idd_ua | latency_ns | iin_peak_ua | width_error_pct | forward_bias_v | device_voltage_v |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff_cold | committed | 109,408 | 0 | 2 | 12.72 | 165.5 | 58.43 | 0.576 | 0.0590 | 3.1742 |
+| ff_cold | reference | 309,341 | 0 | 2 | 12.74 | 166.5 | 58.23 | 0.610 | 0.0601 | 3.1751 |
+| fs_hot | committed | 109,359 | 0 | 2 | 6.929 | 327.6 | 54.84 | 4.305 | 0.0398 | 3.1721 |
+| fs_hot | reference | 283,330 | 0 | 2 | 6.939 | 326.4 | 54.69 | 4.292 | 0.0406 | 3.1806 |
+| ss_hot at 3.3 V | committed | 109,349 | 0 | 2 | 6.360 | 329.3 | 52.99 | 3.119 | 0.0386 | 3.1845 |
+| ss_hot at 3.3 V | reference | 283,306 | 0 | 2 | 6.368 | 328.6 | 52.84 | 3.134 | 0.0392 | 3.1926 |
+| sf_cold | committed | 109,390 | 0 | 2 | 9.490 | 202.9 | 56.17 | 1.245 | 0.0462 | 3.0242 |
+| sf_cold | reference | 310,268 | 0 | 2 | 9.501 | 203.0 | 56.02 | 1.218 | 0.0472 | 3.0293 |
+| typ | committed | 109,384 | 0 | 2 | 9.048 | 229.3 | 55.65 | 0.819 | 0.0472 | 3.1614 |
+| typ | reference | 298,144 | 0 | 2 | 9.061 | 229.6 | 55.48 | 0.856 | 0.0478 | 3.1636 |
+| ss_hot | committed | 109,347 | 0 | 2 | 5.144 | 367.0 | 52.88 | 3.703 | 0.0355 | 2.9692 |
+| ss_hot | reference | 283,923 | 0 | 2 | 5.151 | 366.3 | 52.73 | 3.726 | 0.0355 | 2.9700 |
+| sf_cold at 3.3 V | committed | 109,399 | 0 | 2 | 11.82 | 188.4 | 56.36 | 1.521 | 0.0485 | 3.1599 |
+| sf_cold at 3.3 V | reference | 309,283 | 0 | 2 | 11.84 | 188.5 | 56.19 | 0.804 | 0.0497 | 3.1620 |
+
+Every device_voltage_v of the committed settings lies below the reference's, by 0.8 mV to 8.5 mV, and every figure of both tables meets its limit of signoff/askdemod.limits.toml: the largest device voltage, 3.1926 V in the reference at ss_hot at 3.3 V, is 107 mV under the limit of 3.3 V. The width error at sf_cold at 3.3 V, 1.52 % of a bit against 0.80 %, is far inside the limit of 25 %; the earlier 5 ns settings read 0.79 % there. Earlier tables (section 2.1) ran five corners, under the 10 mV bound of that time.
+
+Settings refused in earlier work on this driver, with their reasons, are in section 2.1: 4 ns (device_voltage_v 11.5 mV apart at sf_cold), 3.5 ns (14.1 mV at fs_hot), 3 ns (11.6 mV at fs_hot), and 5 ns with reltol 1e-4 (stopped before the end, and samples 2 and 16 took 1.6 and 2.0 times the CPU of 2.5 ns). A finer step than 2.5 ns, which might meet the 5 mV bound, costs more than the committed settings and was not tried.
+
+The best figure is therefore that of the committed settings: 104.4 s of CPU for the unit on this machine alone (section 5.5), about 71.5 s on the slower host class, against the 45 s asked for. The 5 ns setting closest to the reference, the breakpoints of the last row, costs about 0.6 of it at ff_cold in the table above but misses at sf_cold and ss_hot.
+
+### 5.5 CPU of each deck
+
+Each deck that signoff ran from the tree of commit 57907c5 (`signoff sim signoff/askdemod.toml BENCH --samples 0`, and the 47 runs of RUNS for prbs240k) was run again with `/usr/bin/time taskset -c N ngspice -b DECK` beside the kit's .spiceinit, two at a time on cores 2 and 3 of the otherwise idle machine; the prbs240k deck of ff_cold was also run alone on core 0.
+
+| Deck | Settings | Slowest corner | CPU, s | Other corners, s |
+|---|---|---|---|---|
+| prbs240k | 2.5 ns, xmu 0.3, chgtol 5e-13, trtol 1 | typ | 110.6 | 97.0 to 110.3 (ff_cold 110.3; alone 104.4) |
+| start_space | 5 ns, xmu 0.3 | sf_cold | 25.1 | 21.0 to 24.6 |
+| start_mark3 | 5 ns, xmu 0.3 | ff_cold | 22.5 | 21.5 to 22.4 |
+| shaper_thresholds | 0.5 ns, xmu 0.3 | sf_cold | 0.86 | 0.57 to 0.85, one at a time on core 4 |
+
+idle_space runs only in pytest and was not timed here.
+
+### 5.6 The 40 samples
+
+All 40 samples at typ ran to the end at the committed settings in `signoff sim signoff/askdemod.toml prbs240k --samples 40` of section 5.1: signoff's rows bit_errors_240k_mc to device_voltage_mc each count 40 values, and none of the 47 run folders holds a run that stopped. The whole CI run of reports/ci_budget.md, section 9, counts them again.
