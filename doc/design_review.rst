@@ -525,8 +525,8 @@ with the reference (reports/bench_times.md, section 5, runs on the tree of
 commit 57907c5). The runs that stop at 5 ns stop with a time step too small at
 the piece of shaper that the extraction puts at a terminal of M5, which joins
 the rest of shaper through a 17 ohm wire resistor and has no capacitor of its
-own, 180 ns to 222 ns after a mark-to-space edge, while shaper falls through
-the lower threshold of the Schmitt inverter. The last 21.8 ns before the stop
+own, 180 ns to 222 ns after a mark-to-space edge, shortly before OUT falls,
+while the Schmitt inverter switches. The last 21.8 ns before the stop
 of typ sample 2 took 1,432 Newton iterations for 4 accepted and 14 rejected
 time points, against 3.6 iterations a point before. Two nominal corners stop
 the same way at other 5 ns settings, so the stop belongs to the step, not to

@@ -116,8 +116,8 @@ def real_run(name):
 
 def test_device_voltage_invented_by_the_step_is_caught():
     # 5 ns with ngspice's own damping at ff_cold: every count and the supply
-    # current agree, the latency is 1.8 % short, and the rect trough reads
-    # 3.508 V against 3.175 V in the reference
+    # current agree and the latency is 1.8 % short, but device_voltage_v reads
+    # 3.508 V (|VDS| of extracted X25) against 3.175 V in the reference
     reference, trial = real_run("xmu05_ff_cold")
     faults = compare(reference, trial)
     assert [fault.split()[0] for fault in faults] == ["device_voltage_v", "iin_peak_ua"]

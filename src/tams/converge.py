@@ -20,9 +20,9 @@ KIT_INIT = kit.spiceinit()
 
 # How far a figure may move from the reference: (kind, bound). Relative bounds
 # are fractions of the reference value; absolute ones are in the figure's unit.
-# The stress figures are held to 5 mV: a coarse step misses the narrow trough
-# of rect that sets device_voltage_v, or invents one, while every link figure
-# still agrees (Design review of askdemod, section 4.3).
+# The stress figures are held to 5 mV because a coarse step misses the narrow
+# peak of device voltage at the trough of rect, or prints a false larger one
+# elsewhere, while the counts still agree (Design review of askdemod, section 4.3).
 RULE = {
     "bit_errors":       ("equal",    0),
     "first_valid_bit":  ("equal",    0),

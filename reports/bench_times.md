@@ -167,7 +167,7 @@ At the earlier settings (5 ns, xmu = 0.3, chgtol = 5e-13, trtol = 1) typ samples
 | sf_cold at 3.3 V | 5 ns, xmu 0.3, chgtol 5e-13, trtol 10, reltol 1e-4 | 216.847 | 52 | 180.3 | mark to space |
 
 - The node is the piece of shaper that the extraction puts at a terminal of M5 (extracted X0, sg13_hv_pmos 0.6/0.5; in the schematic `XM5 bias bias shaper env`, diode-connected on bias, source on shaper, well on env). It joins the rest of shaper through the wire resistor Rw10 of 17.0 ohm and has no capacitor of its own in the extracted netlist, so only the charges of M5 sit on it.
-- The instant is 180 ns to 222 ns after a mark-to-space edge in every stop, while shaper falls through the lower threshold of the Schmitt inverter and OUT follows: the latency at these corners is 188 ns to 229 ns (section 5.4).
+- The instant is 180 ns to 222 ns after a mark-to-space edge in every stop, shortly before OUT falls, whose latency is 188 ns to 246 ns at these corners and samples (section 5.4 and signoff's latency figures of the 40 samples), so the Schmitt inverter is switching. The waveforms of the stopped runs were not read in this work.
 - The Newton iterations: the deck of typ sample 2 run to 87.70 us took 64,592 iterations for 17,825 accepted and 209 rejected time points, 3.6 a point. The full run took 66,024 iterations for 17,829 accepted and 223 rejected points, so the last 21.8 ns before the stop took 1,432 iterations for 4 accepted and 14 rejected points, while the step fell from the 5 ns scale to ngspice's floor of 6.25e-21 s.
 - No run stopped at the committed 2.5 ns step: the 47 runs of RUNS and the seven runs of section 5.4. Since two nominal corners also stop at 5 ns, the stop belongs to a 5 ns step at this switching of shaper, not to the mismatch of the samples. Which of the two limits, the Newton iterations or the truncation error, cut the last steps is not in ngspice's output, and was not probed further.
 
@@ -190,7 +190,7 @@ Each setting was run at the seven corners. The verdicts below are those of the p
 | 5 ns, xmu 0.3, chgtol 5e-13, trtol 10, reltol 1e-4 | 73.5 | 56,595 | device_voltage_v 13.0 mV apart at fs_hot, 19.9 mV at ss_hot at 3.3 V, 13.3 mV at sf_cold, 6.6 mV at ss_hot; sf_cold at 3.3 V stops |
 | 5 ns, xmu 0.3, chgtol 5e-13, trtol 1, with a breakpoint every 1 ns over the first 120 ns after each space-to-mark edge | 65.3 | 63,207 | device_voltage_v 13.3 mV apart and width_error_pct 0.62 % of a bit apart at sf_cold; device_voltage_v 6.5 mV apart at ss_hot |
 
-The breakpoints of the last row were written as a trial option of tams.bench and tams.converge for this search (a voltage source with a corner every 1 ns, driving only its own node) and were not kept. They bring the trough of X5 within 3.4 mV at fs_hot and at ss_hot at 3.3 V, but not the largest device voltage of sf_cold and ss_hot, which is |VGB| of a PMOS elsewhere in the cell (extracted X17 in both references, X26 in both trial runs), and they add 12 % of time points. They were not run on the samples.
+The breakpoints of the last row were written as a trial option of tams.bench and tams.converge for this search (a voltage source with a corner every 1 ns, driving only its own node) and were not kept. They bring device_voltage_v within 3.4 mV of the reference at fs_hot and at ss_hot at 3.3 V, but not the largest device voltage of sf_cold and ss_hot, which is |VGB| of a PMOS elsewhere in the cell (extracted X17 in both references, X26 in both trial runs), and they add 12 % of time points. They were not run on the samples.
 
 The figures of the committed settings and of the reference are the following.
 
@@ -213,9 +213,9 @@ The figures of the committed settings and of the reference are the following.
 
 Every device_voltage_v of the committed settings lies below the reference's, by 0.8 mV to 8.5 mV, and every figure of both tables meets its limit of signoff/askdemod.limits.toml: the largest device voltage, 3.1926 V in the reference at ss_hot at 3.3 V, is 107 mV under the limit of 3.3 V. The width error at sf_cold at 3.3 V, 1.52 % of a bit against 0.80 %, is far inside the limit of 25 %; the earlier 5 ns settings read 0.79 % there. Earlier tables (section 2.1) ran five corners, under the 10 mV bound of that time.
 
-Settings refused in earlier work on this driver, with their reasons, are in section 2.1: 4 ns (device_voltage_v 11.5 mV apart at sf_cold), 3.5 ns (14.1 mV at fs_hot), 3 ns (11.6 mV at fs_hot), and 5 ns with reltol 1e-4 (stopped before the end, and samples 2 and 16 took 1.6 and 2.0 times the CPU of 2.5 ns). A finer step than 2.5 ns, which might meet the 5 mV bound, costs more than the committed settings and was not tried.
+Settings refused in earlier work on this driver, with their reasons, are in section 2.1: 4 ns (device_voltage_v 11.5 mV apart at sf_cold), 3.5 ns (14.1 mV at fs_hot), 3 ns (11.6 mV at fs_hot), and 5 ns with reltol 1e-4 (not run to the end at every corner, and samples 2 and 16 took 1.6 and 2.0 times the CPU of 2.5 ns). A finer step than 2.5 ns, which might meet the 5 mV bound, costs more than the committed settings and was not tried.
 
-The best figure is therefore that of the committed settings: 104.4 s of CPU for the unit on this machine alone (section 5.5), about 71.5 s on the slower host class, against the 45 s asked for. The 5 ns setting closest to the reference, the breakpoints of the last row, costs about 0.6 of it at ff_cold in the table above but misses at sf_cold and ss_hot.
+The best figure is therefore that of the committed settings: 104.4 s of CPU for the unit on this machine alone (section 5.5), and 71.5 s as measured on the slower host class, against the 45 s asked for. The 5 ns setting closest to the reference, the breakpoints of the last row, costs about 0.6 of it at ff_cold in the table above but misses at sf_cold and ss_hot.
 
 ### 5.5 CPU of each deck
 
