@@ -127,3 +127,31 @@ The faulted copy of m3_cut_to_m4_width ran shaper_thresholds alone at the five c
 | Whole run | 2,421 |
 
 The faults step fell from 312 s (section 7) to 18 s, so the fault no longer costs five units. The spec step rose from 1,746 s to 1,992 s although the new bench adds only five sweeps of about 0.6 s of CPU each (reports/bench_times.md, section 2.4), so this host ran the link decks more slowly than the host of section 7. The 62 runs at 1,992 s on two cores put the unit at about 79 s during the run (about 51 units, counting a start-up run as 0.37). The prbs240k deck of ff_cold from this run, run again alone after it with `/usr/bin/time taskset -c 3 ngspice -b run.sp` beside the kit's .spiceinit, took 101 s of CPU, which does not fit the spec step, so the speed of this host also changed from one hour to the next. At either unit the stretch benches and the preamplifier do not fit until the bench step comes down.
+
+## 9 Run after the search for a 5 ns step
+
+No 5 ns setting of prbs240k agreed with the reference, so the bench keeps its 2.5 ns step (reports/bench_times.md, section 5), and the change to CI is the pass rule's 5 mV bound and its cases in pytest. `bash .ci/run` was run on a fresh clone of commit 5a4cf94 with an empty HOME, an environment cleared to PATH, PDK_ROOT and PYTHON_EXE, and restricted to two cores with `taskset -c 0,1`, on the machine of reports/bench_times.md, section 5, with nothing else running. It took 45 min 59 s of wall time (2,759 s, with 5,121 s of user CPU), passed 471 tests with the nine expected xfails, reproduced the committed sizes.toml, and ended with SIGNOFF OPEN and exit 0. The verdicts are those of the run of section 8: spec open on start_space_errors and start_space_first_valid_bit alone, faults 2 of 2 caught, drc, lvs and pex passed. The sign-off left the run folders given in the following table, and no prbs240k run stopped.
+
+| Bench | Run folders | Of which |
+|---|---|---|
+| prbs240k | 47 | 5 corners, ss_hot and sf_cold again at 3.3 V, 40 mismatch samples at typ |
+| start_space | 5 | 5 corners |
+| start_mark3 | 5 | 5 corners |
+| shaper_thresholds | 5 | 5 corners |
+| estimate | 5 | one command, no corner |
+
+The parts of the run are given in the following table, taken from the times of the files that each step wrote.
+
+| Step | Wall time, s |
+|---|---|
+| virtual environment | 35 |
+| device tables (`make luts`) | 152 |
+| sizing again and comparison (`make size-check`) | 118 |
+| netlists and layout | 4 |
+| pytest (471 tests) | 183 |
+| KLayout LVS | 27 |
+| signoff spec, 62 runs and the estimate, with lock, drc, lvs and pex alongside | 2,219 |
+| signoff faults (beta_swap, and m3_cut_to_m4_width with its build and five sweeps) | 21 |
+| Whole run | 2,759 |
+
+The spec step took 2,219 s against 1,992 s in section 8. On this machine the prbs240k deck of ff_cold took 104.4 s of CPU alone before the run, and the 62 runs on two cores put the unit at about 90 s during it, so its speed again changed within the hour. The run stays inside the 60 minutes with 14 minutes to spare, and inside the 50 minutes of the plan by 4 minutes. At this unit the stretch benches and the preamplifier's runs do not fit, and no cheaper prbs240k setting that agrees with the reference is known.
