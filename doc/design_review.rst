@@ -520,32 +520,18 @@ inverter switches. With a 2.5 ns step and the other settings kept, the bench
 converged at all five corners and every sample ran to the end. The runs and
 their cost are given in reports/bench_times.md, section 2.1.
 
-A later search for a 5 ns step that every run finishes found none that agrees
-with the reference (reports/bench_times.md, section 5, runs on the tree of
-commit 57907c5). The runs that stop at 5 ns stop with a time step too small at
-the piece of shaper that the extraction puts at a terminal of M5, which joins
-the rest of shaper through a 17 ohm wire resistor and has no capacitor of its
-own, 180 ns to 222 ns after a mark-to-space edge, shortly before OUT falls,
-while the Schmitt inverter switches. The last 21.8 ns before the stop
-of typ sample 2 took 1,432 Newton iterations for 4 accepted and 14 rejected
-time points, against 3.6 iterations a point before. Two nominal corners stop
-the same way at other 5 ns settings, so the stop belongs to the step, not to
-the samples. No run stopped at 2.5 ns.
-
-device_voltage_v at fs_hot and at ss_hot at 3.3 V is |VGD| of the
-rectifier's NMOS at the deepest trough of rect, 89.8 ns after a space-to-mark
-edge in the reference. Each bit edge is a breakpoint of the amplitude source,
-so the time points fall at the same offset from every such edge, 91.25 ns at
-2.5 ns and 92.1 ns to 92.3 ns at 5 ns, and the step reads the peak 8.1 mV to 20 mV
-short at every repeat alike. At a 5 ns step with ngspice's own damping the
-run printed 3.508 V at ff_cold against 3.175 V in the reference, with every
-count equal, which is now a case of the pass rule. The pass rule holds the
-stress figures within 5 mV since this search; under it the committed settings
-miss by 5.2 mV to 8.5 mV at fs_hot, sf_cold and ss_hot at 3.3 V, and by 0.72 %
-of a bit in width_error_pct at sf_cold at 3.3 V, a corner that earlier
-convergence tables did not run. These stay listed as a miss. Every figure of
-the committed settings and of the reference meets its limit at all seven
-corners.
+A later search for a 5 ns step found none that agrees with the reference
+(reports/bench_times.md, section 5). Runs at 5 ns stop with a time step too
+small at the node that the extraction puts between M5 and a 17 ohm piece of
+shaper, which has no capacitor of its own, shortly before OUT falls after a
+mark-to-space edge, at nominal corners as well as in samples. device_voltage_v
+is set by a narrow peak at the trough of rect after each space-to-mark edge,
+and every bit edge is a breakpoint, so the time points fall at the same offset
+from that peak after every edge and a coarse step misreads it alike each time.
+The pass rule now holds the stress figures within 5 mV. Under it the committed
+settings miss at fs_hot, sf_cold and ss_hot at 3.3 V, and on width_error_pct at
+sf_cold at 3.3 V, which stays listed as a miss. Every figure still meets its
+limit.
 
 5 Findings of the plan's review
 ===============================

@@ -34,9 +34,9 @@ KIT_DEFAULTS = Integration(step=5e-9)
 # fine reference of every convergence test
 REFERENCE = Integration(step=1e-9, xmu=0.3, reltol=1e-4)
 
-# 240 kb/s on 13.56 MHz, converged at all five corners (reports/bench_times.md).
-# With the inner-rail driver a 5 ns step read device_voltage 12 mV low at
-# sf_cold and fs_hot, and the step collapsed in three mismatch samples.
+# 240 kb/s on 13.56 MHz. These read device_voltage up to 8.5 mV low, over the
+# 5 mV of the pass rule, but every 5 ns setting tried missed by more at some
+# corner or stopped in a run (reports/bench_times.md, section 5).
 LINK_240K = Integration(step=2.5e-9, xmu=0.3, chgtol=5e-13, trtol=1)
 
 # idle_space reads a slow leak of bias over 60 spaces. The 5 ns settings of
