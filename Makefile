@@ -13,7 +13,7 @@ MAGICRC  := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 DESIGN   := designs/askdemod
 CELLS    := askdemod_driver askdemod_shaper askdemod_rectifier askdemod
 
-.PHONY: all luts footprints size size-check netlists layout signoff test lvs-klayout clean
+.PHONY: all luts footprints size size-check netlists layout lef guard-ring verilog signoff test lvs-klayout clean
 
 all: signoff
 
@@ -104,20 +104,39 @@ layout: $(VENV)
 	done
 	klayout -b -rd gds=build/gds/askdemod.gds -rd out=build/layout/askdemod.area -r $(DESIGN)/layout/area.py
 
+# Magic exits with 0 even when the script fails, so the file is checked for.
+lef: layout
+	rm -f build/lef/askdemod.lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) $(DESIGN)/layout/lef.tcl < /dev/null
+	test -s build/lef/askdemod.lef || { echo "no LEF for askdemod"; exit 1; }
+
+# The project's own rule: one closed n-tap ring on vdd around the shaper.
+guard-ring: layout
+	$(PYTHON_EXE) rules/guard_ring.py build/gds/askdemod.gds --cell askdemod_shaper --net vdd
+
+# ------------------------------------------------------------------------------
+# Verilog model
+# ------------------------------------------------------------------------------
+
+# The model's edges against the transistor-level prbs240k run at typ, whose
+# fixture holds the hash of sizes.toml it was made with.
+verilog: $(VENV)
+	python3 -m tams.model_check --run-dir build/verilog
+
 # ------------------------------------------------------------------------------
 # Sign-off and tests
 # ------------------------------------------------------------------------------
 
-signoff: netlists layout
+signoff: netlists layout lef
 	signoff run signoff/askdemod.toml
 
 lvs-klayout: $(VENV)
 	python3 -m tams.lvs_klayout --deck $(KIT)/libs.tech/klayout/tech/lvs/run_lvs.py \
 	  --gds build/gds --spice build/spice --out build/lvs-klayout $(CELLS)
 
-test: luts size-check netlists layout
+test: luts size-check netlists layout lef
 	python3 -m pytest -q tests
-	$(MAKE) lvs-klayout
+	$(MAKE) guard-ring verilog lvs-klayout
 	signoff run signoff/askdemod.toml
 
 clean:

@@ -206,8 +206,12 @@ below with the test or run that keeps each fixed.
        table in reports/bench_times.md, section 2.
    * - R15
      - The Verilog comparison could not catch a wrong latency.
-     - Not built yet: the behavioural Verilog model comes with the views.
-     - None yet.
+     - Built. Every edge of the model must lie within a quarter of the
+       smaller measured latency (53.6 ns) of the transistor-level prbs240k
+       run at typ, and the fixture carries the SHA-256 of sizes.toml
+       (section 10.2).
+     - ``make verilog``; tests/test_verilog.py, in which a doubled latency,
+       a zero latency, an inverted out and a stale fixture each fail.
    * - R16
      - One bench's integration settings went into every deck.
      - Built. Each bench in tams.bench carries its own settings, converged
@@ -906,3 +910,102 @@ repaired.
        and test_committed_prbs240k_settings_against_the_reference (xfail).
        The size-check on a copy with prbs240k's step changed and a deck made
        to stop are not written yet.
+
+10 Views and layout faults
+==========================
+
+10.1 LEF abstract
+-----------------
+
+``make lef`` loads the built top cell in Magic, gives in, out, vdd and vss
+their direction and use, and writes build/lef/askdemod.lef. Every pin carries
+the metal of its own net and the rest of the metal is obstruction. The macro
+is 83.400 um by 18.510 um, 1543.734 um2, which equals the bounding box that
+``make layout`` writes to build/layout/askdemod.area and the figure
+askdemod.area_um2 of signoff's lvs (1543.7). The pins equal the ports of the
+schematic netlist with their directions and those of the Verilog model
+(tests/test_lef.py). signoff's lef check (size, pins, metal covered) and its
+rebuilt check of lef/askdemod.lef pass.
+
+10.2 Verilog model
+------------------
+
+verilog/askdemod.v delays in by the rising and falling latencies of the
+transistor-level prbs240k run at typ, and holds out at x for three bits after
+power-up and whenever the supply pins are wrong. ``make verilog`` compares it
+with tests/cases/verilog/prbs240k_typ.txt, the decoded bits and OUT crossings
+of that run, written by ``python3 -m tams.edges`` from the run of
+``signoff sim signoff/askdemod.toml prbs240k --corner typ --samples 0`` at
+commit 5e5b2eb. The measured latencies and the result of the comparison are
+given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Rising latency, median of 13 edges (198.9 ns to 214.4 ns)
+     - 214.4 ns
+   * - Falling latency, median of 14 edges (229.3 ns to 233.1 ns)
+     - 229.4 ns
+   * - Edge limit, a quarter of the smaller latency
+     - 53.6 ns
+   * - Bits 4 to 64 equal to the run
+     - 61 of 61
+   * - Edges paired in order and direction
+     - 27 of 27
+   * - Worst edge error, at the rise into bit 63
+     - +15.4 ns
+
+The width error limit of a quarter of a bit would let a doubled or a zero
+latency through (finding R15). Under the quarter-latency limit a doubled
+latency misses every edge by about 225 ns and a zero latency misses all 27,
+an inverted out fails every bit, and a fixture whose SHA-256 differs from that
+of the committed sizes.toml fails before any run (tests/test_verilog.py).
+
+10.3 Guard-ring rule
+--------------------
+
+rules/guard_ring.py requires every gate of askdemod_shaper, in every placement
+under the top cell, to lie inside the hole of one ring of n-tap (Activ outside
+pSD) that lies wholly in N-well, with a closed Metal1 loop over it joined by
+contacts. The net of that Metal1, followed up the metal stack, must reach a
+vdd label and no label of another net. On the built askdemod it finds the ring
+from (49.140, 0.620) to (82.780, 17.890) um around the 7 gates of the shaper,
+with 292 contacts. tests/test_guard_ring.py holds it to small GDS cases: a gap
+of one database unit in the Activ, the Metal1 or the N-well of the ring, a
+gate outside it or one database unit across its inner edge, a ring labelled
+vss, one that reaches both vdd and vss, one with no label, and a missing or
+garbled GDS each fail.
+
+10.4 Planted faults
+-------------------
+
+Each fault below is a patch of a layout script, built by ``make layout`` in
+signoff's copy of the project. The failures are those of the ``signoff run
+signoff/askdemod.toml`` whose verdict is recorded in the closing note of this
+work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 48
+
+   * - Fault
+     - Patch
+     - What fails
+   * - envelope_open
+     - The Metal2 wire of env in the top cell loses its vertical run, so its
+       two halves end 0.6 um apart.
+     - lvs:askdemod: 17 nets in the layout against 16, env of the layout
+       reaches only the shaper's devices and an unnamed net holds the
+       rectifier's, so the schematic's env is unmatched.
+   * - bias_shaper_short
+     - A Via2 where the shaper output on Metal3 crosses the bias trunk on
+       Metal2.
+     - lvs:askdemod_shaper: 5 nets in the layout against 6, port shaper
+       also holds 2 NMOS gates, 1 NMOS source or drain and 2 PMOS gates,
+       and the schematic's bias is unmatched.
+   * - guard_ring_removed
+     - The call of guard_ring in the shaper's script is left out.
+     - ``make guard-ring``: "guard ring: no closed n-tap ring around the
+       devices of askdemod_shaper". The faulted copy still passes lvs.

@@ -67,7 +67,8 @@ def runs(pattern, first):
 # Latency
 # ------------------------------------------------------------------------------
 
-def latency(cross_time, cross_rising, pattern, period):
+def edge_delays(cross_time, cross_rising, pattern, period):
+    """(bit number, rising, delay) of every bit edge from FIRST_BIT on that OUT follows."""
     edges = [number for number in range(FIRST_BIT, len(pattern) + 1)
              if pattern[number - 1] != pattern[number - 2]]
 
@@ -81,7 +82,12 @@ def latency(cross_time, cross_rising, pattern, period):
         rising = pattern[number - 1] == 1
         found = cross_time[(cross_time > begin) & (cross_time < end) & (cross_rising == rising)]
         if found.size:
-            delays.append(found[0] - begin)
+            delays.append((number, rising, found[0] - begin))
+    return delays
+
+
+def latency(cross_time, cross_rising, pattern, period):
+    delays = [delay for _, _, delay in edge_delays(cross_time, cross_rising, pattern, period)]
 
     # Take 0 when no edge is matched, so the decisions still judge every bit.
     return float(np.median(delays)) if delays else 0.0
