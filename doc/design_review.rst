@@ -922,7 +922,7 @@ their direction and use, and writes build/lef/askdemod.lef. Every pin carries
 the metal of its own net and the rest of the metal is obstruction. The macro
 is 83.400 um by 18.510 um, 1543.734 um2, which equals the bounding box that
 ``make layout`` writes to build/layout/askdemod.area and the figure
-askdemod.area_um2 of signoff's lvs (1543.7). The pins equal the ports of the
+askdemod.area_um2 of signoff's lvs (1543.734). The pins equal the ports of the
 schematic netlist with their directions and those of the Verilog model
 (tests/test_lef.py). signoff's lef check (size, pins, metal covered) and its
 rebuilt check of lef/askdemod.lef pass.
@@ -936,8 +936,8 @@ power-up and whenever the supply pins are wrong. ``make verilog`` compares it
 with tests/cases/verilog/prbs240k_typ.txt, the decoded bits and OUT crossings
 of that run, written by ``python3 -m tams.edges`` from the run of
 ``signoff sim signoff/askdemod.toml prbs240k --corner typ --samples 0`` at
-commit 5e5b2eb. The measured latencies and the result of the comparison are
-given in the table below.
+commit 5e5b2eb. The measured latencies and the result of the comparison by
+``make verilog`` at commit 4c3c7b1 are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -982,9 +982,9 @@ garbled GDS each fail.
 -------------------
 
 Each fault below is a patch of a layout script, built by ``make layout`` in
-signoff's copy of the project. The failures are those of the ``signoff run
-signoff/askdemod.toml`` whose verdict is recorded in the closing note of this
-work.
+signoff's copy of the project. The failures below are those of ``signoff run
+signoff/askdemod.toml`` at commit 4c3c7b1, run by ``.ci/run`` on a fresh clone
+(reports/ci_budget.md, section 10).
 
 .. list-table::
    :header-rows: 1

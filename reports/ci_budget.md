@@ -155,3 +155,17 @@ The parts of the run are given in the following table, taken from the times of t
 | Whole run | 2,759 |
 
 The spec step took 2,219 s against 1,992 s in section 8. On this machine the prbs240k deck of ff_cold took 104.4 s of CPU alone before the run, and the 62 runs on two cores put the unit at about 90 s during it, so its speed again changed within the hour. The run stays inside the 60 minutes with 14 minutes to spare, and inside the 50 minutes of the plan by 4 minutes. At this unit the stretch benches and the preamplifier's runs do not fit, and no cheaper prbs240k setting that agrees with the reference is known.
+
+## 10 Run with the views and the layout faults
+
+The LEF, the Verilog model, the guard-ring rule and three layout faults were added at commit 4c3c7b1. CI now writes the LEF (`make lef`) before the tests and runs `make guard-ring` and `make verilog` after pytest, and signoff checks the LEF, its rebuilt copy and five faults. `bash .ci/run` was run on a fresh clone of commit 4c3c7b1 as in section 9 (empty HOME, environment cleared to PATH, PDK_ROOT and PYTHON_EXE, `taskset -c 0,1`, nothing else running). It took 45 min 6 s of wall time (4,995 s of user CPU), passed 547 tests with the nine expected xfails, reproduced the committed sizes.toml, and ended with SIGNOFF OPEN and exit 0. spec is open on start_space_errors and start_space_first_valid_bit alone, and lef, rebuilt, drc, lvs and pex pass. The run folders per bench are those of section 9 (prbs240k 47, start_space 5, start_mark3 5, shaper_thresholds 5, estimate 5), and no prbs240k run stopped.
+
+The steps that changed are given in the following table, from the run's own log.
+
+| Step | Wall time, s |
+|---|---|
+| signoff spec, 62 runs and the estimate | 2,142 |
+| signoff faults (five, of which three build the layout again) | 36 |
+| Whole run | 2,706 |
+
+In one run of `signoff run signoff/askdemod.toml` in the working tree, during which files of the project were edited, the faults check made a clean baseline of spec again in a copy (`signoff run ... --only =spec -j 1`), with its runs one at a time. It was stopped after 45 minutes. The CI run above, with nothing edited, made no such baseline. The cause was not traced further, and nothing is edited while a sign-off runs.
