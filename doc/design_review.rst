@@ -698,11 +698,16 @@ listed below with the rows and runs that keep them fixed.
    * - R18
      - tams.link had no data for a latency above half a bit, because the
        decks stopped half a bit after the last bit.
-     - In part. Every deck that tams.bench writes stops one and a half bits
-       after the last bit, as the lock's header states. The latency cases
-       and prbs1m2 come with the stretch benches.
-     - tests/test_bench.py::test_deck_runs_one_and_a_half_bits_past_the_last_bit,
-       for every bench.
+     - Built. Every deck that tams.bench writes stops one and a half bits
+       after the last bit, as the lock's header states. Records of prbs64 at
+       1.2 Mb/s that end at the deck's own stop time are decided right with
+       a latency of 0.6 and 1.1 bit, and one of 1.6 bit fails with "data
+       ends at 5.45833e-05 s, before N T + latency". prbs1m2 prints every
+       figure at typ, ss_hot and ff_cold (reports/bench_times.md, section
+       2.5).
+     - tests/test_bench.py::test_deck_runs_one_and_a_half_bits_past_the_last_bit
+       and test_stop_time_by_hand, for every bench; tests/test_link_rate.py
+       on the records of tests/cases/link_rate/.
 
 7 Shaper equations
 ==================

@@ -44,13 +44,33 @@ def test_deck_runs_one_and_a_half_bits_past_the_last_bit(name):
     deck = (ROOT / "designs/askdemod/benches" / f"{name}.sp").read_text()
     stop = float(re.search(r"(?m)^\.tran \S+ (\S+)", deck)[1])
     assert stop == pytest.approx((count + 1.5) / link.rate, rel=1e-9)
+    assert stop == pytest.approx(bench.stop_time(name), rel=1e-9)
+
+
+@pytest.mark.parametrize("name, stop", [
+    ("prbs240k",    272.9166667e-6),
+    ("prbs1m",      65.5e-6),
+    ("prbs1m2",     54.58333333e-6),
+    ("carrier40m",  272.9166667e-6),
+    ("idle_space",  318.75e-6),
+    ("start_mark3", 72.91666667e-6),
+])
+def test_stop_time_by_hand(name, stop):
+    assert bench.stop_time(name) == pytest.approx(stop, rel=1e-9)
+
+
+# The 40.68 MHz carrier gets a third of the 13.56 MHz reference step.
+def test_reference_step_follows_the_carrier():
+    assert bench.reference("prbs1m2").step == bench.REFERENCE.step
+    assert bench.reference("carrier40m").step == pytest.approx(0.333e-9)
 
 
 def test_stress_is_judged_after_the_decks_ramp():
     config = tomllib.loads((ROOT / "signoff/askdemod.toml").read_text())
-    posts = [entry["post"] for entry in config["bench"] if "tams.stress" in entry.get("post", "")]
-    assert len(posts) == 1
-    assert float(re.search(r"tams\.stress .*--after (\S+)", posts[0])[1]) == bench.RAMP_TIME
+    posts = {entry["name"]: entry["post"] for entry in config["bench"] if "tams.stress" in entry.get("post", "")}
+    assert sorted(posts) == sorted(name for name, link in bench.LINKS.items() if link.stress)
+    for post in posts.values():
+        assert float(re.search(r"tams\.stress .*--after (\S+)", post)[1]) == bench.RAMP_TIME
 
 
 def test_unknown_bench_fails(capsys):

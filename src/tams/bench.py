@@ -31,8 +31,10 @@ class Integration:
 # ngspice's own tolerances, for a bench whose settings are not converged yet
 KIT_DEFAULTS = Integration(step=5e-9)
 
-# fine reference of every convergence test
+# fine reference of every convergence test, whose step is scaled to the
+# carrier period of each bench
 REFERENCE = Integration(step=1e-9, xmu=0.3, reltol=1e-4)
+REFERENCE_CARRIER = 13.56e6
 
 # 240 kb/s on 13.56 MHz. These read device_voltage up to 8.5 mV low, over the
 # 5 mV of the pass rule, but every 5 ns setting tried missed by more at some
@@ -47,6 +49,12 @@ IDLE_240K = Integration(step=5e-9, xmu=0.3, chgtol=1e-12)
 # The 16-bit start-up benches judge their latency on a few edges, which needs
 # the kit's charge tolerance; they converged at all five corners so.
 START_240K = Integration(step=5e-9, xmu=0.3)
+
+# The 1 Mb/s and 1.2 Mb/s benches converged at the settings of prbs240k. On
+# 40.68 MHz a 1.6 ns step read device_voltage 9.6 mV low at typ, and 1.2 ns
+# agreed at typ, ss_hot and ff_cold (reports/bench_times.md, section 2.5).
+LINK_1M    = LINK_240K
+LINK_40M   = Integration(step=1.2e-9, xmu=0.3, chgtol=5e-13, trtol=1)
 
 
 @dataclass(frozen=True)
@@ -69,7 +77,23 @@ LINKS = {
     "start_space": Link("tests/fixtures/start_space.txt", 240e3, integration=START_240K),
     "start_mark3": Link("tests/fixtures/start_mark3.txt", 240e3, integration=START_240K),
     "idle_space":  Link("tests/cases/idle_space.txt", 240e3, integration=IDLE_240K),
+    "prbs1m":      Link("tests/fixtures/prbs64.txt", 1e6, integration=LINK_1M, stress=True),
+    "prbs1m2":     Link("tests/fixtures/prbs64.txt", 1.2e6, integration=LINK_1M, stress=True),
+    "carrier40m":  Link("tests/fixtures/prbs64.txt", 240e3, carrier=40.68e6, integration=LINK_40M,
+                        stress=True),
 }
+
+
+def reference(name):
+    """The fine reference of a bench, at the 13.56 MHz step scaled to its carrier."""
+    scale = REFERENCE_CARRIER / LINKS[name].carrier
+    return Integration(step=float(f"{REFERENCE.step * scale:.3g}"), xmu=REFERENCE.xmu, reltol=REFERENCE.reltol)
+
+
+def stop_time(name):
+    """End of the bench's run: one and a half bits after the last bit."""
+    link = LINKS[name]
+    return (len(read_pattern(ROOT / link.pattern)) + 1.5) / link.rate
 
 
 def amplitude(bits, period, mark, space):
@@ -129,8 +153,9 @@ def render(name, integration=None):
         chgtol=optional(integration.chgtol),
         reltol=optional(integration.reltol),
         trtol=optional(integration.trtol),
+        reference_ns=f"{reference(name).step * 1e9:g}",
         method=integration.method,
-        stop=f"{(len(bits) + 1.5) * period:.10g}",
+        stop=f"{stop_time(name):.10g}",
         judged_from=f"{3 * period:.10g}",
         judged_to=f"{len(bits) * period:.10g}",
         width_from=f"{(width_bits(bits)[0] - 1.5) * period:.10g}",

@@ -236,7 +236,7 @@ def main(argv=None):
     label = trial_label(chosen) if options.trial else "bench"
     corners = [corner for corner in options.corners.split(",") if corner]
     jobs = [(corner, kind, integration) for corner in corners
-            for kind, integration in ((label, chosen), ("reference", bench.REFERENCE))]
+            for kind, integration in ((label, chosen), ("reference", bench.reference(options.name)))]
 
     def one(job):
         corner, kind, integration = job
@@ -258,7 +258,7 @@ def main(argv=None):
         print(f"tams.converge: {error}", file=sys.stderr)
         return 1
 
-    print(f"{options.name}: {label} {chosen}, reference {bench.REFERENCE}")
+    print(f"{options.name}: {label} {chosen}, reference {bench.reference(options.name)}")
     print("\n".join(lines))
     print("\n".join(verdicts))
     return 0 if converged else 1

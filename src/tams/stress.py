@@ -141,8 +141,8 @@ def write_saves(devices, path):
 # ------------------------------------------------------------------------------
 
 def read_raw(path):
-    """{vector name: values} of an ngspice binary raw file with one real plot."""
-    return ngspice.read_raw(path, StressError)
+    """{vector name: values} of an ngspice binary raw file with one real plot, read by spicelib."""
+    return ngspice.read_raw_spicelib(path, StressError)
 
 
 # ------------------------------------------------------------------------------
