@@ -215,10 +215,14 @@ below with the test or run that keeps each fixed.
    * - R16
      - One bench's integration settings went into every deck.
      - Built. Each bench in tams.bench carries its own settings, converged
-       against its own 1 ns, reltol 1e-4 reference; a bench not converged
-       yet keeps ngspice's own tolerances.
-     - ``python3 -m tams.converge prbs240k``, whose table is in
-       reports/bench_times.md, section 2.
+       against its own reltol 1e-4 reference, whose 1 ns step at 13.56 MHz
+       is scaled to 0.333 ns for carrier40m; a bench not converged yet keeps
+       ngspice's own tolerances. prbs1m and prbs1m2 converged at the 2.5 ns
+       settings of prbs240k, and carrier40m at 1.2 ns (1.6 ns read
+       device_voltage_v 9.6 mV low at typ).
+     - ``python3 -m tams.converge BENCH``, whose tables are in
+       reports/bench_times.md, sections 2.1 and 2.5;
+       tests/test_bench.py::test_reference_step_follows_the_carrier.
 
 4 Start-up and device stress
 ============================

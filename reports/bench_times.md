@@ -119,6 +119,46 @@ The bench sweeps the extracted shaper alone for 2.05 us, so its cost is small ag
 
 Every corner converged. The largest difference is 0.13 mV in vl_mv and dv_mv at ff_cold. vh_mv is the recorded mark level itself and equals it in every run.
 
+### 2.5 Stretch benches
+
+prbs1m and prbs1m2 (prbs64 at 1 Mb/s and 1.2 Mb/s on 13.56 MHz) run at the settings of prbs240k (LINK_1M in tams.bench) against the 1 ns reference. carrier40m (prbs64 at 240 kb/s on 40.68 MHz) has a third of the carrier period, so its reference step is 0.333 ns (`bench.reference`), which keeps about 74 points a carrier cycle. The run folders were written by `signoff sim signoff/askdemod.toml BENCH --samples 0 --out build/s17/BENCH -j 3` with the decks of commit d085314 (carrier40m first at a 0.8 ns step, then at 1.2 ns), and each family was held to the pass rule with `python3 -m tams.converge BENCH --runs build/s17/BENCH/spec/BENCH --corners typ,ss_hot,ff_cold --out build/conv17` (`--trial` for the carrier40m steps). Up to nine runs shared six cores, so the CPU times compare only within a table.
+
+| Corner | Settings | CPU s | Points | bit_errors | idd_ua | latency_ns | iin_peak_ua | width_error_pct | forward_bias_v | device_voltage_v |
+|---|---|---|---|---|---|---|---|---|---|---|
+| prbs1m typ | 2.5 ns | 25.3 | 26,413 | 0 | 9.177 | 228.5 | 55.65 | 5.558 | 0.0480 | 3.161 |
+| prbs1m typ | reference | 73.3 | 71,803 | 0 | 9.188 | 228.8 | 55.48 | 5.769 | 0.0489 | 3.163 |
+| prbs1m ss_hot | 2.5 ns | 22.9 | 26,373 | 0 | 5.263 | 365.0 | 52.88 | 16.72 | 0.0358 | 2.971 |
+| prbs1m ss_hot | reference | 64.4 | 68,359 | 0 | 5.269 | 364.2 | 52.73 | 17.06 | 0.0363 | 2.970 |
+| prbs1m ff_cold | 2.5 ns | 26.8 | 26,440 | 0 | 12.83 | 170.4 | 58.43 | 3.450 | 0.0590 | 3.174 |
+| prbs1m ff_cold | reference | 72.8 | 74,545 | 0 | 12.86 | 168.3 | 58.23 | 3.437 | 0.0603 | 3.176 |
+| prbs1m2 typ | 2.5 ns | 20.0 | 22,040 | 0 | 9.210 | 228.7 | 55.65 | 6.045 | 0.0480 | 3.161 |
+| prbs1m2 typ | reference | 62.5 | 59,909 | 0 | 9.221 | 229.0 | 55.48 | 6.510 | 0.0489 | 3.164 |
+| prbs1m2 ss_hot | 2.5 ns | 18.8 | 22,007 | 0 | 5.293 | 364.0 | 52.88 | 20.33 | 0.0355 | 2.969 |
+| prbs1m2 ss_hot | reference | 56.5 | 56,999 | 0 | 5.300 | 363.6 | 52.73 | 20.50 | 0.0357 | 2.970 |
+| prbs1m2 ff_cold | 2.5 ns | 22.1 | 22,069 | 0 | 12.86 | 170.9 | 58.43 | 4.016 | 0.0590 | 3.175 |
+| prbs1m2 ff_cold | reference | 62.4 | 62,187 | 0 | 12.89 | 171.5 | 58.23 | 3.911 | 0.0602 | 3.176 |
+| carrier40m typ | 1.2 ns | 202.4 | 227,597 | 0 | 9.024 | 227.1 | 167.3 | 0.589 | 0.0465 | 3.181 |
+| carrier40m typ | 1.6 ns | 165.3 | 171,650 | 0 | 9.022 | 227.2 | 169.9 | 0.602 | 0.0462 | 3.175 |
+| carrier40m typ | reference | 947.1 | 896,372 | 0 | 9.032 | 226.9 | 165.2 | 0.650 | 0.0469 | 3.184 |
+| carrier40m ss_hot | 1.2 ns | 205.9 | 227,596 | 0 | 5.125 | 364.7 | 159.1 | 3.554 | 0.0331 | 2.958 |
+| carrier40m ss_hot | 1.6 ns | 169.9 | 170,956 | 0 | 5.124 | 364.3 | 159.4 | 3.545 | 0.0330 | 2.960 |
+| carrier40m ss_hot | reference | 880.1 | 856,494 | 0 | 5.130 | 363.7 | 157.4 | 3.543 | 0.0333 | 2.963 |
+| carrier40m ff_cold | 1.2 ns | 204.7 | 227,612 | 0 | 12.64 | 164.2 | 175.2 | 0.238 | 0.0581 | 3.175 |
+| carrier40m ff_cold | 1.6 ns | 168.7 | 173,083 | 0 | 12.64 | 164.9 | 178.6 | 0.255 | 0.0577 | 3.174 |
+| carrier40m ff_cold | reference | 993.2 | 927,055 | 0 | 12.66 | 164.2 | 173.0 | 0.216 | 0.0589 | 3.177 |
+
+The 2.5 ns settings converged for prbs1m and prbs1m2 at all three corners, and so did carrier40m at 1.2 ns and at 0.8 ns (330 s of CPU a run). At 1.6 ns carrier40m read device_voltage_v 9.6 mV below the reference at typ, against the 5 mV of the rule, so LINK_40M is 1.2 ns with the other settings of prbs240k. The closest figure to its bound is the width error of prbs1m2 at typ, 0.47 % of a bit from the reference against 0.5 %. first_valid_bit and the counts equal the reference in every run, and voh_pct is 99.99 % or more.
+
+The ff_cold deck of each new bench, as signoff wrote it, was run again with `/usr/bin/time taskset -c N ngspice -b run.sp` beside the kit's .spiceinit, one on each of cores 2 to 5 at once with the prbs240k deck of typ (build/t17, decks of commit d085314). The three corners of each bench differed by less than 2 % in the convergence runs above, so only ff_cold was timed alone.
+
+| Deck | Settings | CPU at ff_cold, s | Units (prbs240k typ, 79.3 s) |
+|---|---|---|---|
+| prbs1m | 2.5 ns, xmu 0.3, chgtol 5e-13, trtol 1 | 20.2 | 0.26 |
+| prbs1m2 | 2.5 ns, xmu 0.3, chgtol 5e-13, trtol 1 | 19.8 | 0.25 |
+| carrier40m | 1.2 ns, xmu 0.3, chgtol 5e-13, trtol 1 | 211.2 | 2.66 |
+
+The nine stretch runs add about 753 s of CPU, 9.5 units, against the 10 units of the plan's budget, and about 6.3 minutes of wall time on two cores.
+
 ## 3 Whole run on two cores
 
 The run below was made at commit a2f3271; reports/ci_budget.md holds the latest.
