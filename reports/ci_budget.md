@@ -169,3 +169,9 @@ The steps that changed are given in the following table, from the run's own log.
 | Whole run | 2,706 |
 
 In one run of `signoff run signoff/askdemod.toml` in the working tree, during which files of the project were edited, the faults check made a clean baseline of spec again in a copy (`signoff run ... --only =spec -j 1`), with its runs one at a time. It was stopped after 45 minutes. The CI run above, with nothing edited, made no such baseline. The cause was not traced further, and nothing is edited while a sign-off runs.
+
+## 11 Run with the stretch benches
+
+`bash .ci/run` was run on a fresh clone of commit f8d7a58, which runs prbs1m, prbs1m2 and carrier40m in signoff at typ, ss_hot and ff_cold, as in section 9 (empty HOME, environment cleared to PATH, PDK_ROOT and PYTHON_EXE, `taskset -c 0,1`, nothing else running). It passed 638 tests with the nine expected xfails and ended with SIGNOFF OPEN and exit 0, and the three stretch rows were met at all three corners. It took 61 min 29 s of wall time (6,709 s of user CPU), over the 60 minutes. The spec step took 3,020 s against 2,142 s in section 10, and it left prbs240k 47, prbs1m 3, prbs1m2 3, carrier40m 3, start_space 5, start_mark3 5, shaper_thresholds 5 and estimate 5 run folders. The last carrier40m run ran alone at the end of the step.
+
+The nine stretch runs were expected to add about 753 s of CPU (reports/bench_times.md, section 2.5), but the user CPU of the whole run grew by 1,714 s, so the host also ran slower than in section 10. The prbs240k deck of typ took 79.3 s alone on this host two hours earlier. The stretch benches were therefore taken out of signoff/askdemod.toml again, and askdemod-bench:stretch stays on the pending list until their cost fits. carrier40m alone is 2.66 units a run at its converged 1.2 ns step.
