@@ -73,6 +73,12 @@ the test or run that covers it.
        test_divider_against_ac_with_shaper_held and
        test_paper_form_against_ac_on_a_space are kept as listed misses
        (xfail).
+   * - 4
+     - On a Q 10 tank's envelope, slower than 100 ns, every space after a
+       mark reads as a mark at fs_hot.
+     - serious for a tank-fed link
+     - None; the customer sets no edge. README section 3 names it.
+     - None
 
 2 Runs
 ======
